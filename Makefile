@@ -10,7 +10,12 @@ BENCHES     := trim function hd3 noise psrr cmfb startup power outcm
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
 PYTHON      ?= python3
+FIT_CORE    ?= build/netlist/kgf_core.spice
 export HOME ?= /tmp
+
+# Own ngspice runs read the sign-off's .spiceinit, so every bench sees the
+# kit's models as the sign-off does.
+export SPICE_USERINIT_DIR := $(CURDIR)/benches/spiceinit
 
 .PHONY: all netlist fit typical signoff test blocks checks clean
 
@@ -27,17 +32,8 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 # ---- ladder fit from the core bench at typical
-build/bench/corner_tt.spice: benches/corner.py signoff/filter.limits.toml
-	@mkdir -p build/bench
-	$(PYTHON) benches/corner.py tt > $@
-
-build/bench/core_gm.tt.log: benches/core_gm.sp build/bench/corner_tt.spice $(NETLISTS)
-	cp build/bench/corner_tt.spice build/bench/corner.spice
-	ngspice -b benches/core_gm.sp > $@ 2>&1
-	@grep -q '^g_us = ' $@ || { echo "core_gm failed, see $@"; exit 1; }
-
-fit: build/bench/core_gm.tt.log
-	$(PYTHON) design/ladder_fit.py $<
+fit: netlist
+	$(PYTHON) design/ladder_fit.py --core $(FIT_CORE)
 
 # ---- main benches at one corner, results table
 typical: netlist
@@ -55,6 +51,11 @@ blocks: netlist
 # ---- whole-filter checks outside CI, results recorded in doc/design_notes.rst
 checks: netlist
 	$(PYTHON) benches/filter_checks.py all --corner $(CORNER)
+
+# ---- every bench once at the crossings, outside CI
+.PHONY: crossings
+crossings: netlist
+	$(PYTHON) benches/crossings.py
 
 # ---- what CI runs
 signoff: netlist

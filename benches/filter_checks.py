@@ -5,6 +5,7 @@
 """Usage: filter_checks.py {swing,cmstep,all} [--corner tt]. Results in build/checks/."""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -28,7 +29,8 @@ def run(name, corner, body):
     deck = OUT / f"{name}_{corner}.sp"
     deck.write_text(f"* {name} at {corner}\n{header}{includes}\n"
                     f".include {ROOT}/benches/include/harness.inc\n{body}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit")))
     log = OUT / f"{name}_{corner}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):

@@ -5,6 +5,7 @@
 """Command bench of the cutoff, cutoff_temp and ripple rows."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,82 +16,94 @@ sys.path.insert(0, str(ROOT))
 from measure import rawfile, response  # noqa: E402
 
 TARGET_HZ = 1.0e6
-CODES = range(16)
-TEMPERATURES = (-40.0, 85.0)
+HELD = (("typ", 27.0), ("cold", -40.0), ("hot", 85.0))
+AGREEMENT = 1e-3                        # ngspice against Python, same crossing rule
 
 
-def deck(header, netlist, runs):
+def deck(header, netlist, workdir):
     lines = [
         "* trim search of kgf_filter",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/benches/include/harness.inc",
+        ".include benches/include/harness.inc",
+        ".include benches/include/trim_search.inc",
         "vdd vdd 0 {vdd}",
         "vsigp sigp 0 dc 0.9 ac 0.5",
         "vsign sign 0 dc 0.9 ac -0.5",
         ".control",
-        "set num_threads=1",
     ]
-    for code, temp, raw in runs:
-        lines.append(f"option temp={temp}")
-        for bit in range(4):
-            lines.append(f"alter etrim{bit} gain = {(code >> bit) & 1}")
-        lines.append("ac dec 50 10k 5meg")
-        lines.append(f"write {raw} v(outp) v(outn)")
-        lines.append("destroy all")
+    for name, temp in HELD:
+        lines += [
+            f"option temp={temp}",
+            "ac dec 50 10k 5meg",
+            ".include benches/include/cutoff.inc",
+            f'echo "fc_{name}_hz = $&cutoff"',
+            f"write {workdir}/held_{name}.raw v(outp) v(outn)",
+        ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, runs, workdir):
-    path = workdir / f"{name}.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], runs))
-    log = workdir / f"{name}.log"
+def simulate(workdir):
+    path = workdir / "trim.sp"
+    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workdir))
+    log = workdir / "trim.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
-    if result.returncode != 0 or "Error" in text or "error:" in text:
-        raise SystemExit(f"trim.py: ngspice failed in {name}, see {log}")
-
-
-def response_of(raw):
-    plot = rawfile.read(raw)[0]
-    freq = plot.vector("frequency").real
-    gain = response.mag_db(plot.vector("v(outp)") - plot.vector("v(outn)"))
-    return freq, gain
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M):
+        raise SystemExit(f"trim.py: ngspice failed, see {log}")
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    needed = [f"fc_code{code}_hz" for code in range(16)] + ["trim_code"] \
+        + [f"fc_{name}_hz" for name, _ in HELD]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise SystemExit(f"trim.py: {log} lacks {', '.join(missing)}")
+    return {name: float(figures[name]) for name in needed}
 
 
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "trim")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    figures = simulate(workdir)
+    cutoffs = [figures[f"fc_code{code}_hz"] for code in range(16)]
+    code = int(figures["trim_code"])
 
-    # ---- search at 27 C
-    search = [(code, 27.0, workdir / f"code{code}.raw") for code in CODES]
-    simulate("search", search, workdir)
-    cutoffs = {}
-    for code, _, raw in search:
-        cutoffs[code] = response.cutoff_hz(*response_of(raw))
-        print(f"fc_code{code}_hz = {cutoffs[code]:.6g}")
-    best = min(CODES, key=lambda code: abs(cutoffs[code] - TARGET_HZ))
+    # ---- ripple of the held responses, each up to its own cutoff
+    ripples = []
+    for name, _ in HELD:
+        plot = rawfile.read(workdir / f"held_{name}.raw")[0]
+        freq = plot.vector("frequency").real
+        gain = response.mag_db(plot.vector("v(outp)") - plot.vector("v(outn)"))
+        cutoff = figures[f"fc_{name}_hz"]
+        if abs(response.cutoff_hz(freq, gain) / cutoff - 1) > AGREEMENT:
+            raise SystemExit(f"trim.py: cutoff of held_{name}.raw disagrees with ngspice's")
+        ripples.append(response.ripple_db(freq, gain, cutoff))
+    if abs(figures["fc_typ_hz"] / cutoffs[code] - 1) > AGREEMENT:
+        raise SystemExit("trim.py: the held code's cutoff at 27 C differs from the search's")
 
-    # ---- held code at both temperature ends
-    held = [(best, temp, workdir / f"held{index}.raw") for index, temp in enumerate(TEMPERATURES)]
-    simulate("held", held, workdir)
-    responses = [response_of(workdir / f"code{best}.raw")] + [response_of(raw) for _, _, raw in held]
-    held_cutoffs = [response.cutoff_hz(*curve) for curve in responses[1:]]
-    ripples = [response.ripple_db(freq, gain, response.cutoff_hz(freq, gain))
-               for freq, gain in responses]
-
-    print(f"trim_code = {best}")
-    print(f"fc_hz = {cutoffs[best]:.6g}")
-    print(f"fc_err_pct = {abs(cutoffs[best] - TARGET_HZ) / TARGET_HZ * 100:.4g}")
-    for temp, cutoff in zip(TEMPERATURES, held_cutoffs):
-        print(f"fc_{'cold' if temp < 0 else 'hot'}_hz = {cutoff:.6g}")
-    print(f"fc_temp_err_pct = {max(abs(c - TARGET_HZ) for c in held_cutoffs) / TARGET_HZ * 100:.4g}")
+    # ---- figures
+    for index, cutoff in enumerate(cutoffs):
+        print(f"fc_code{index}_hz = {cutoff:.6g}")
+    print(f"trim_code = {code}")
+    print(f"fc_hz = {cutoffs[code]:.6g}")
+    print(f"fc_err_pct = {abs(cutoffs[code] - TARGET_HZ) / TARGET_HZ * 100:.4g}")
+    print(f"fc_cold_hz = {figures['fc_cold_hz']:.6g}")
+    print(f"fc_hot_hz = {figures['fc_hot_hz']:.6g}")
+    held_errors = [abs(figures[f"fc_{name}_hz"] - TARGET_HZ) for name in ("cold", "hot")]
+    print(f"fc_temp_err_pct = {max(held_errors) / TARGET_HZ * 100:.4g}")
     print(f"ripple_db = {max(ripples):.4g}")
-    print(f"fc_range = {cutoffs[15] / cutoffs[0]:.4g}")
-    steps = [cutoffs[code + 1] / cutoffs[code] - 1 for code in range(15)]
+    print(f"fc_range = {cutoffs[14] / cutoffs[1]:.4g}")
+
+    # step between the two codes that bracket 1 MHz
+    above = [index for index, cutoff in enumerate(cutoffs) if cutoff >= TARGET_HZ]
+    if above and above[0] > 0:
+        low = above[0] - 1
+        print(f"fc_step_pct = {(cutoffs[low + 1] / cutoffs[low] - 1) * 100:.4g}")
+    else:
+        print("fc_step_pct = 100")
+    steps = [cutoffs[index + 1] / cutoffs[index] - 1 for index in range(15)]
     print(f"fc_step_max_pct = {max(steps) * 100:.4g}")
 
 

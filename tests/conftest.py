@@ -16,6 +16,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 NGSPICE = shutil.which("ngspice")
+SPICE_ENV = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
 
 
 # ---- helpers ---------------------------------------------------------------
@@ -27,7 +28,7 @@ def run_ngspice(workdir: Path, deck: str, name: str = "deck.sp", timeout: float 
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / name).write_text(deck)
     proc = subprocess.run([NGSPICE, "-b", name], cwd=workdir, capture_output=True,
-                          text=True, timeout=timeout)
+                          text=True, timeout=timeout, env=SPICE_ENV)
     text = proc.stdout + proc.stderr
     if proc.returncode != 0:
         pytest.fail(f"ngspice failed on {name} (rc {proc.returncode}):\n{text[-3000:]}")

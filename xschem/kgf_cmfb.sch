@@ -7,7 +7,7 @@ E {}
 T {kgf_cmfb.sch : common-mode feedback, differential difference pairs} -420 -560 0 0 0.4 0.4 {}
 T {pairs (outp, vcm) and (outn, vcm), long L keeps Gcm = I/Vov low} -60 -120 0 0 0.2 0.2 {}
 T {tails: one 4/2 tail unit each, on the trimmed vbias, so Ic tracks the code} -60 200 0 0 0.2 0.2 {}
-T {diode: one finger of the loads, ratio 10 to each load} -60 -420 0 0 0.2 0.2 {}
+T {diode: one finger of the loads, ratio 9 to each load} -60 -420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=outn}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=vcm}

@@ -6,11 +6,15 @@ S {}
 E {}
 T {kgf_transconductor.sch : Krummenacher-Joehl degenerated transconductor} -420 -560 0 0 0.4 0.4 {}
 T {input pair, two units a side for a common-centroid layout} -60 -120 0 0 0.25 0.25 {}
-T {W/L 6/1 a side: Vov near 0.15 V at 22.5 uA} -60 -95 0 0 0.2 0.2 {}
-T {triode devices in parallel between the sources, one per input} -60 200 0 0 0.25 0.25 {}
-T {(W/L)t / (W/L)in = 0.25 flattens Gm over 0.4 V differential} -60 225 0 0 0.2 0.2 {}
+T {W/L 9/1 a side: Vov near 0.13 V at 22.5 uA} -60 -95 0 0 0.2 0.2 {}
+T {triode devices in parallel between the sources, two 1.5/2 fingers per input} -60 200 0 0 0.25 0.25 {}
+T {(W/L)t / (W/L)in = 0.167 flattens Gm over 0.4 V differential. Fingers of 1.5 um keep the
+triode's threshold near the pair's over process, which 0.75 um fingers do not. Longer L
+cuts that spread further but makes the cutoff drift with temperature} -60 225 0 0 0.2 0.2 {}
 T {tails: 8 fingers of the DAC's 4/2 unit, low Vdsat for ss_cold headroom} 380 200 0 0 0.2 0.2 {}
-T {loads: 10 fingers of the CMFB diode 3/0.75 unit, short L keeps cmi fast} -60 -420 0 0 0.2 0.2 {}
+T {loads: 9 fingers of the CMFB diode 3/0.75 unit, short L keeps cmi fast.
+Nine against the eight tail units puts the output common mode nearest vcm
+over the corners, because the loads sit at a larger Vsd than the diode} -60 -420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=inn}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=outp}
@@ -19,36 +23,46 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p5 lab=vtail}
 C {devices/iopin.sym} -400 -330 0 0 {name=p6 lab=cmi}
 C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -270 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1A L=1 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=outn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=s1}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1B L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1B L=1 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=outn}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=s1}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2A L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2A L=1 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 lab=outp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=s2}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M2B L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M2B L=1 W=4.5 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=s2}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l17 lab=s1}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l18 lab=inp}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l19 lab=s2}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M4 L=1 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l21 lab=s2}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l22 lab=inn}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l23 lab=s1}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 300 0 0 {name=M3A L=2 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -80 270 0 0 {name=lt17 lab=s1}
+C {devices/lab_pin.sym} -120 300 0 0 {name=lt18 lab=inp}
+C {devices/lab_pin.sym} -80 330 0 0 {name=lt19 lab=s2}
+C {devices/lab_pin.sym} -80 300 0 0 {name=lt20 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3B L=2 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 0 {name=lt21 lab=s1}
+C {devices/lab_pin.sym} -20 300 0 0 {name=lt22 lab=inp}
+C {devices/lab_pin.sym} 20 330 0 0 {name=lt23 lab=s2}
+C {devices/lab_pin.sym} 20 300 0 0 {name=lt24 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=M4A L=2 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 270 0 0 {name=lt25 lab=s2}
+C {devices/lab_pin.sym} 80 300 0 0 {name=lt26 lab=inn}
+C {devices/lab_pin.sym} 120 330 0 0 {name=lt27 lab=s1}
+C {devices/lab_pin.sym} 120 300 0 0 {name=lt28 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M4B L=2 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 270 0 0 {name=lt29 lab=s2}
+C {devices/lab_pin.sym} 180 300 0 0 {name=lt30 lab=inn}
+C {devices/lab_pin.sym} 220 330 0 0 {name=lt31 lab=s1}
+C {devices/lab_pin.sym} 220 300 0 0 {name=lt32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MT1 L=2 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l25 lab=s1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l26 lab=vtail}
@@ -59,12 +73,12 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l29 lab=s2}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l30 lab=vtail}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=ML1 L=0.75 W=30 nf=10 mult=1 ad=4.35 as=5.22 pd=32.9 ps=39.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=ML1 L=0.75 W=27 nf=9 mult=1 ad=4.35 as=4.35 pd=32.9 ps=32.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l34 lab=cmi}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l35 lab=outn}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=ML2 L=0.75 W=30 nf=10 mult=1 ad=4.35 as=5.22 pd=32.9 ps=39.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=ML2 L=0.75 W=27 nf=9 mult=1 ad=4.35 as=4.35 pd=32.9 ps=32.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l38 lab=cmi}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l39 lab=outp}

@@ -4,6 +4,7 @@
 # ============================================================================
 set -euo pipefail
 mkdir -p build/blocks
+export SPICE_USERINIT_DIR="$PWD/benches/spiceinit"
 
 # Start-up device cut from the PMOS gate, on a copy of the netlist only
 sed 's/^XMSTART vbp /XMSTART startup_open /' build/netlist/kgf_bias.spice > build/netlist/kgf_bias_nostart.spice

@@ -5,6 +5,7 @@
 """Usage: core_blocks.py {flat,sweep,headroom,all}. Results in build/blocks/."""
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -22,9 +23,12 @@ OUT = ROOT / "build" / "blocks"
 NETLIST = ROOT / "build" / "netlist" / "kgf_core.spice"
 BOLTZMANN = 1.380649e-23
 NOMINAL_TAIL = 22.5e-6
-INPUT_WL = 6.0                           # two 3/1 units a side
-TRIODE_L = 1.0
-RATIOS = (0.2, 0.25, 0.3)                # (W/L) triode / (W/L) input
+INPUT_WL = 9.0                           # two 4.5/1 units a side
+TRIODE_L = 2.0
+RATIOS = (0.13, 0.1667, 0.2)            # (W/L) triode / (W/L) input
+
+# the sign-off's own ngspice set-up
+SPICE_ENV = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
 
 
 def corner_header(corner):
@@ -38,16 +42,17 @@ def corner_header(corner):
 def core_variant(name, triode_w, series=False):
     """The netlisted core with other triode devices (parallel or series)."""
     text = NETLIST.read_text()
-    pattern = re.compile(r"^(XM3 s1 inp s2 vss sky130_fd_pr__nfet_01v8_lvt L=\S+ |XM4 s2 inn s1 vss sky130_fd_pr__nfet_01v8_lvt L=\S+ )W=\S+", re.M)
-    width = 4 * triode_w if series else triode_w
+    pattern = re.compile(r"^(XM[34][AB] s[12] in[pn] s[12] vss sky130_fd_pr__nfet_01v8_lvt L=\S+ )W=\S+", re.M)
+    # each device is two fingers
+    width = (4 * triode_w if series else triode_w) / 2
     text, count = pattern.subn(lambda m: f"{m.group(1)}W={width:g}", text)
-    if count != 2:
-        raise SystemExit("core_blocks.py: triode devices XM3/XM4 not found in the core netlist")
+    if count != 4:
+        raise SystemExit("core_blocks.py: triode fingers XM3A..XM4B not found in the core netlist")
     if series:
         # s1 - mid gated by inp, mid - s2 gated by inn: the slip of the design review
-        text = re.sub(r"^XM3 s1 inp s2 ", "XM3 s1 inp mid ", text, flags=re.M)
-        text = re.sub(r"^XM4 s2 inn s1 ", "XM4 mid inn s2 ", text, flags=re.M)
-        if " mid " not in text:
+        text = re.sub(r"^(XM3[AB]) s1 inp s2 ", r"\1 s1 inp mid ", text, flags=re.M)
+        text = re.sub(r"^(XM4[AB]) s2 inn s1 ", r"\1 mid inn s2 ", text, flags=re.M)
+        if text.count(" mid ") != 4:
             raise SystemExit("core_blocks.py: could not rewire the triode devices in series")
     path = OUT / f"core_{name}.spice"
     path.write_text(text)
@@ -91,7 +96,8 @@ def run_bench(name, corner, netlist, control, tail=NOMINAL_TAIL, vd=0.0, amplitu
     deck.write_text(BENCH.format(name=name, header=corner_header(corner), netlist=netlist,
                                  tail_unit=tail / 8, vd=vd, amplitude=amplitude,
                                  control=control.replace("{raw}", str(OUT / name))))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=OUT)
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=OUT,
+                            env=SPICE_ENV)
     log = OUT / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):

@@ -3,14 +3,15 @@
 * ============================================================================
 * Needs the harness and an AC source on sigp and sign with a 1 V difference.
 * Sets the trim pins to the code whose cutoff lies nearest 1 MHz at 27 C,
-* leaves $trim_code and restores the corner temperature.
+* prints every code's cutoff and the code, and restores the corner
+* temperature.
 .control
-set num_threads=1
 op
 let corner_temp = v(temperature)
 set corner_temp = "$&corner_temp"
 option temp=27
 
+* ---- sixteen codes at 27 C
 setplot const
 set trim_code = 0
 set trim_error = 1e9
@@ -21,11 +22,9 @@ while code < 16
   alter etrim2 gain = trim_bit(code, 4)
   alter etrim3 gain = trim_bit(code, 8)
   set code_now = "$&code"
-  ac dec 40 100k 5meg
-  let gain_db = db(v(outp) - v(outn))
-  meas ac peak_db max gain_db
-  let below = gain_db - peak_db + 1
-  meas ac cutoff when below=0 fall=last
+  ac dec 50 10k 5meg
+.include benches/include/cutoff.inc
+  echo "fc_code{$code_now}_hz = $&cutoff"
   let error = abs(cutoff - 1e6)
   if error < $trim_error
     set trim_code = "$code_now"
@@ -36,6 +35,7 @@ while code < 16
   let code = code + 1
 end
 
+* ---- hold the nearest code
 alter etrim0 gain = trim_bit($trim_code, 1)
 alter etrim1 gain = trim_bit($trim_code, 2)
 alter etrim2 gain = trim_bit($trim_code, 4)
