@@ -57,6 +57,22 @@ checks: netlist
 crossings: netlist
 	$(PYTHON) benches/crossings.py
 
+# ---- core layout, drawn by Magic from the kit's device generators
+# The GDS is removed first, because Magic leaves a stale one in place and
+# exits 0 when the script stops on an error.
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-plot
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/kgf_core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/kgf_core.tcl \
+	  < /dev/null > build/layout/kgf_core.log 2>&1
+	@test -s build/layout/kgf_core.gds || { echo "no GDS, see build/layout/kgf_core.log"; exit 1; }
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py build/layout/kgf_core.gds doc/figures/kgf_core_layout.png
+
 # ---- what CI runs
 signoff: netlist
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

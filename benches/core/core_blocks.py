@@ -4,6 +4,7 @@
 # ============================================================================
 """Usage: core_blocks.py {flat,sweep,headroom,all}. Results in build/blocks/."""
 
+import functools
 import math
 import os
 import re
@@ -31,6 +32,8 @@ RATIOS = (0.13, 0.1667, 0.2)            # (W/L) triode / (W/L) input
 SPICE_ENV = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
 
 
+# Written once, because two benches run at a time and share the file.
+@functools.lru_cache(maxsize=None)
 def corner_header(corner):
     text = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner],
                           check=True, capture_output=True, text=True).stdout
@@ -210,7 +213,7 @@ write {raw}.raw i(eop) i(eon)
 # ---- headroom at ss_cold, -200 mV peak
 def headroom():
     devices = {
-        "input": "xdut.xgm.xm1a", "triode": "xdut.xgm.xm3", "tail": "xdut.xgm.xmt1",
+        "input": "xdut.xgm.xm1a", "triode": "xdut.xgm.xm3a", "tail": "xdut.xgm.xmt1",
         "load": "xdut.xgm.xml2", "cmfb_pair": "xdut.xcm.xm1", "cmfb_tail": "xdut.xcm.xm5",
     }
     prints = []
