@@ -13,10 +13,13 @@ vsigp sigp 0 dc 0.9 ac 0.5 sin(0.9 0.05 100k)
 vsign sign 0 dc 0.9 ac -0.5 sin(0.9 -0.05 100k)
 
 * uic starts every node at 0 V with the supply, with no operating point.
+* The record is the last 3 periods, 205 to 235 us. It opens after the clean
+* bias is up at ss_cold (152 us) and the ramp has ended, and it closes before
+* a bias without its start-up device starts from leakage at ff_hot (258 us).
 .control
 set num_threads=1
 save v(outp) v(outn) v(sigp) v(sign)
-tran 50n 260u 0 50n uic
+tran 50n 235u 0 50n uic
 write startup.raw v(outp) v(outn) v(sigp) v(sign)
 .endc
 .end

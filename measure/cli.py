@@ -15,7 +15,8 @@ import numpy as np
 from .rawfile import RawFileError, read
 
 __all__ = ["MeasureError", "raw_path", "parser", "split_vectors", "load_plot",
-           "signal", "tone_floor", "require_tone", "figure_name", "emit", "run"]
+           "signal", "FLOOR_DB", "tone_floor", "resolved", "require_tone", "figure_name",
+           "emit", "run"]
 
 
 class MeasureError(Exception):
@@ -126,17 +127,25 @@ def signal(plot, names):
 # ---- tone floor ------------------------------------------------------------
 
 # A tone below 1e-10 of the peak level of its vectors is below the resolution of
-# the simulation and spline. It is reported as an error to avoid reading a dead
-# output as a huge rejection.
+# the simulation and spline. A rejection is never read from such a tone, to avoid
+# reading a dead output as a huge rejection.
 TONE_FLOOR = 1e-10
+
+# A gain whose output tone lies below the resolution is printed at this floor,
+# so that a dead filter fails its row by value.
+FLOOR_DB = -200.0
 
 
 def tone_floor(plot, names) -> float:
     return TONE_FLOOR * max(float(np.max(np.abs(plot.vector(n)))) for n in names)
 
 
+def resolved(amplitude: float, floor: float) -> bool:
+    return bool(amplitude > floor)
+
+
 def require_tone(amplitude: float, floor: float, what: str) -> float:
-    if not amplitude > floor:
+    if not resolved(amplitude, floor):
         raise MeasureError(f"no {what}: its amplitude {amplitude:.3g} is below the resolution "
                            f"of the record ({floor:.3g}); is the signal dead?")
     return amplitude

@@ -61,24 +61,36 @@ def figures(argv=None):
                                 if args.freq2 is not None else [])
         in_a = np.array(amps, dtype=float)
 
-    # tone checks
+    # input tones must be there
     if np.any(~(in_a > 0)):
         raise cli.MeasureError(f"input tone amplitude(s) {in_a} not positive: no input tone")
-    out_a = np.abs(out_c)
-    floor = cli.tone_floor(plot, outs)
-    for f, a in zip(freqs, out_a):
-        cli.require_tone(a, floor, f"output tone at {f:g} Hz")
     if ins:
         floor = cli.tone_floor(plot, ins)
         for f, a in zip(freqs, in_a):
             cli.require_tone(a, floor, f"input tone at {f:g} Hz")
 
+    # An output tone below the resolution is taken at the resolution, so a
+    # stop figure is then a bound that errs towards failing its row.
+    out_a = np.abs(out_c)
+    floor = cli.tone_floor(plot, outs)
+    heard = [cli.resolved(a, floor) for a in out_a]
+    bounded = np.maximum(out_a, floor)
+
     # gains
-    pass_db = _db(out_a[0] / in_a[0], f"output/input at {args.freq:g} Hz")
+    pass_db = cli.FLOOR_DB
+    if heard[0]:
+        pass_db = max(_db(out_a[0] / in_a[0], f"output/input at {args.freq:g} Hz"), pass_db)
     figs = [(cli.figure_name(args.prefix, "pass_db"), pass_db)]
+
+    # A dead output shows no attenuation, so both tones unresolved give 0 dB.
     if args.freq2 is not None:
-        gain2 = _db(out_a[1] / in_a[1], f"output/input at {args.freq2:g} Hz")
-        figs.append((cli.figure_name(args.prefix, "stop_db"), pass_db - gain2))
+        if heard[0] or heard[1]:
+            gain1 = _db(bounded[0] / in_a[0], f"output/input at {args.freq:g} Hz")
+            gain2 = _db(bounded[1] / in_a[1], f"output/input at {args.freq2:g} Hz")
+            stop_db = gain1 - gain2
+        else:
+            stop_db = 0.0
+        figs.append((cli.figure_name(args.prefix, "stop_db"), stop_db))
     return figs
 
 

@@ -251,16 +251,61 @@ def test_tone_cli_stop_sign_with_gain_above_pass(tmp_path):
     assert rc != 0 and "whole number of cycles" in err
 
 
-def test_tone_cli_zero_output_fails(tmp_path):
+def test_tone_cli_zero_output_gives_the_floor(tmp_path):
     t = np.linspace(0, 40e-6, 4001)
     p = write_raw(tmp_path / "z.raw", [{
         "name": "Transient Analysis",
         "variables": [("time", "time"), ("v(in)", "voltage"), ("v(out)", "voltage")],
         "data": [t, np.sin(2 * np.pi * 1e5 * t), np.full(t.size, 0.9)]}])
-    rc, _, out, err = run_cli("tone", [p, "--out", "v(out)", "--in", "v(in)", "--freq", "1e5",
+    rc, fig, _, err = run_cli("tone", [p, "--out", "v(out)", "--in", "v(in)", "--freq", "1e5",
                                        "--periods", "4"])
-    assert rc != 0 and out == ""
-    assert "no output tone" in err
+    assert rc == 0, err
+    assert fig == {"pass_db": -200.0}
+
+
+@pytest.fixture(scope="session")
+def silent_raw(tmp_path_factory):
+    """Live inputs at 100 kHz and 1 MHz, outputs with no tone or one of them."""
+    t = np.linspace(0, 45e-6, 45001)
+    t = t + 1e-9 * np.sin(t * 7.1e5)
+    f1, f2 = 100e3, 1e6
+    vin = 0.1 * np.sin(2 * np.pi * f1 * t) + 0.1 * np.sin(2 * np.pi * f2 * t)
+    return write_raw(tmp_path_factory.mktemp("silent") / "s.raw", [{
+        "name": "Transient Analysis",
+        "variables": [("time", "time"), ("v(in)", "voltage"), ("v(flat)", "voltage"),
+                      ("v(low)", "voltage"), ("v(pass)", "voltage"), ("v(dead_in)", "voltage"),
+                      ("v(zero)", "voltage")],
+        "data": [t, vin, np.full(t.size, 0.9),
+                 0.9 + 1e-13 * np.sin(2 * np.pi * f1 * t),
+                 0.9 + 0.05 * np.sin(2 * np.pi * f1 * t),
+                 np.full(t.size, 0.9), np.zeros(t.size)]}])
+
+
+@pytest.mark.parametrize("out", ["v(flat)", "v(low)", "v(zero)"])
+def test_tone_cli_silent_output_floor_and_no_stop(silent_raw, out):
+    rc, fig, _, err = run_cli("tone", [silent_raw, "--out", out, "--in", "v(in)", "--freq",
+                                       "1e5", "--freq2", "1e6", "--periods", "4"])
+    assert rc == 0, err
+    assert fig == {"pass_db": -200.0, "stop_db": 0.0}
+
+
+def test_tone_cli_unresolved_stop_tone_is_a_bound(silent_raw):
+    """The 1 MHz tone is taken at 1e-10 of the 0.95 V peak, so the bound is 174.4 dB."""
+    rc, fig, _, err = run_cli("tone", [silent_raw, "--out", "v(pass)", "--in", "v(in)",
+                                       "--freq", "1e5", "--freq2", "1e6", "--periods", "4"])
+    assert rc == 0, err
+    assert fig["pass_db"] == pytest.approx(db(0.5), abs=0.01)
+    assert fig["stop_db"] == pytest.approx(db(0.5) - db(0.95e-10 / 0.1), abs=0.05)
+
+
+@pytest.mark.parametrize("args", [["--in", "v(dead_in)"], ["--in", "v(zero)"],
+                                  ["--in-amp", "0"]])
+def test_tone_cli_dead_input_fails(silent_raw, args):
+    rc, fig, out, err = run_cli("tone", [silent_raw, "--out", "v(pass)"] + args
+                                + ["--freq", "1e5", "--periods", "4"])
+    assert rc != 0 and out == "" and fig == {}
+    assert "no input tone" in err
+    assert "Traceback" not in err
 
 
 def test_psrr_cli_dead_output_fails(tmp_path):
