@@ -10,7 +10,7 @@ BENCHES     := trim function hd3 noise psrr cmfb startup power outcm
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
 PYTHON      ?= python3
-FIT_CORE    ?= build/netlist/kgf_core.spice
+FIT_CORE    ?= build/extracted/kgf_core.spice
 export HOME ?= /tmp
 
 # Own ngspice runs read the sign-off's .spiceinit, so every bench sees the
@@ -31,8 +31,11 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	  -o $(NETLIST_DIR) -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-# ---- ladder fit from the core bench at typical
-fit: netlist
+# ---- ladder fit from the core bench at typical, on the extracted core
+build/extracted/kgf_core.spice: layout netlist
+	signoff extract signoff/core.toml kgf_core
+
+fit: netlist build/extracted/kgf_core.spice
 	$(PYTHON) design/ladder_fit.py --core $(FIT_CORE)
 
 # ---- main benches at one corner, results table

@@ -43,7 +43,9 @@ xc3p outp vss sky130_fd_pr__cap_mim_m3_1 W={kgf_c3g_side} L={kgf_c3g_side}
 xc3n outn vss sky130_fd_pr__cap_mim_m3_1 W={kgf_c3g_side} L={kgf_c3g_side}
 
 * ---- estimated wire loads
-* Routing plus MIM bottom plate to substrate, per side. They stand in for
+* Routing between the cores plus MIM bottom plate to substrate, per side, and
+* the routing of each node's common-mode net, half on cmo and half on cmi.
+* The cores' own wiring comes from their extracted layout. These stand in for
 * extraction until the ladder is drawn.
 cw1p n1p vss {kgf_cw1}
 cw1n n1n vss {kgf_cw1}
@@ -51,4 +53,10 @@ cw2p n2p vss {kgf_cw2}
 cw2n n2n vss {kgf_cw2}
 cw3p outp vss {kgf_cw3}
 cw3n outn vss {kgf_cw3}
+cwc1o cmo1 vss {kgf_cwc1/2}
+cwc1i cmi1 vss {kgf_cwc1/2}
+cwc2o cmo2 vss {kgf_cwc2/2}
+cwc2i cmi2 vss {kgf_cwc2/2}
+cwc3o cmo3 vss {kgf_cwc3/2}
+cwc3i cmi3 vss {kgf_cwc3/2}
 .ends kgf_ladder
