@@ -39,12 +39,17 @@ fit: netlist build/extracted/kgf_core.spice
 	$(PYTHON) design/ladder_fit.py --core $(FIT_CORE)
 
 # ---- main benches at one corner, results table
-typical: netlist
+# Every bench runs, then the target fails if any of them missed a row or
+# gave no figure.
+typical: netlist layout
 	@rm -f build/typical.txt
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/filter.toml $$bench --corner $(CORNER) | tee -a build/typical.txt || exit 1; \
-	done
-	@echo; grep '^row ' build/typical.txt
+	@failed=""; for bench in $(BENCHES); do \
+	  signoff sim signoff/filter.toml $$bench --corner $(CORNER) > build/typical.$$bench.txt 2>&1 \
+	    || failed="$$failed $$bench"; \
+	  cat build/typical.$$bench.txt | tee -a build/typical.txt; \
+	done; \
+	echo; grep '^row ' build/typical.txt; \
+	[ -z "$$failed" ] || { echo "typical: missed or failed:$$failed"; exit 1; }
 
 # ---- block benches, results recorded in doc/design_notes.rst
 blocks: netlist
@@ -52,7 +57,7 @@ blocks: netlist
 	bash benches/blocks/run.sh
 
 # ---- whole-filter checks outside CI, results recorded in doc/design_notes.rst
-checks: netlist
+checks: netlist build/extracted/kgf_core.spice
 	$(PYTHON) benches/filter_checks.py all --corner $(CORNER)
 
 # ---- every bench once at the crossings, outside CI
@@ -77,10 +82,10 @@ layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/layout/kgf_core.gds doc/figures/kgf_core_layout.png
 
 # ---- what CI runs
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "---- signoff/pending"; cat signoff/pending

@@ -19,13 +19,18 @@ sys.path.insert(0, str(ROOT))
 from measure import rawfile, tones  # noqa: E402
 
 OUT = ROOT / "build" / "checks"
-CELLS = ("kgf_core", "kgf_bias", "kgf_trim_dac")
+# the drawn core as extracted, the other cells as netlisted
+CELLS = ("build/extracted/kgf_core.spice", "build/netlist/kgf_bias.spice",
+         "build/netlist/kgf_trim_dac.spice")
 
 
 def run(name, corner, body):
     header = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner],
                             check=True, capture_output=True, text=True).stdout
-    includes = "\n".join(f".include {ROOT}/build/netlist/{cell}.spice" for cell in CELLS)
+    missing = [cell for cell in CELLS if not (ROOT / cell).is_file()]
+    if missing:
+        raise SystemExit(f"filter_checks.py: {', '.join(missing)} missing, run `make fit` first")
+    includes = "\n".join(f".include {ROOT}/{cell}" for cell in CELLS)
     deck = OUT / f"{name}_{corner}.sp"
     deck.write_text(f"* {name} at {corner}\n{header}{includes}\n"
                     f".include {ROOT}/benches/include/harness.inc\n{body}\n.end\n")

@@ -2,6 +2,12 @@
 Design notes of the filter
 ==========================
 
+Every figure below names the command that produced it and says whether the
+core in it was the schematic or the extracted layout. The bias and the DAC
+are schematics everywhere. Every run uses the sign-off's ngspice set-up
+(``set ngbehavior=hsa``, one thread), either through ``signoff sim`` or
+through benches/spiceinit/.spiceinit.
+
 1. Core
 =======
 
@@ -18,20 +24,22 @@ on the schematic at tt and checked at ss_cold and ff_hot.
      - Reason
    * - Input pair
      - nfet_01v8_lvt
-     - 2 x 3/1 a side
-     - Vdsat near 0.15 V at 22.5 uA, two units for a common-centroid layout
+     - 2 x 4.5/1 a side
+     - Vov near 0.13 V at 22.5 uA, two units for a common-centroid layout
    * - Triode devices
      - nfet_01v8_lvt
-     - 1.5/1, one per input
-     - ratio 0.25 to the input pair flattens Gm (section 2.1)
+     - 2 x 1.5/2, one device per input
+     - ratio 0.167 to the input pair flattens Gm (section 2.1), 1.5 um
+       fingers hold the corner spread down (section 3.9)
    * - Tails
      - nfet_01v8
      - 32/2, 8 fingers
      - fingers equal to the DAC's 4/2 unit, Vdsat near 90 mV at ss_cold
    * - Loads
      - pfet_01v8
-     - 30/0.75, 10 fingers
-     - fingers equal to the CMFB diode, short L keeps the cmi pole high
+     - 27/0.75, 9 fingers
+     - fingers equal to the CMFB diode, short L keeps the cmi pole high,
+       nine fingers centre the output common mode (section 3.10)
    * - CMFB pairs
      - nfet_01v8_lvt
      - 1/2
@@ -43,15 +51,22 @@ on the schematic at tt and checked at ss_cold and ff_hot.
    * - CMFB diode
      - pfet_01v8
      - 3/0.75
-     - one load finger, ratio 10 to each load
+     - one load finger
 
-The ladder fit reads G, go and the core's capacitances from the core bench
-(``make fit``) and writes spice/kgf_ladder_params.spice. The magnitude alone
-fixes only four of its five values, so the fit pulls the two terminations
-weakly towards full loss absorption. It settles at Gt1/G = 1.22 and
-Gt3/G = 0.62, with a worst magnitude error of 0.10 dB against the ideal
-ladder. Every node also carries grounded MIM (12, 7 and 5 pF a side), which
-its common-mode loop needs and which is counted in the differential value.
+The ladder fit (``make fit``) runs the core bench benches/core_fit.sp at tt
+on the extracted core, with kgf_bias and kgf_trim_dac at the typical code 6.
+It reads G, go, the phase of G and the core's capacitances, fits the lossy
+ladder to the ideal one and writes spice/kgf_ladder_params.spice. The
+magnitude alone fixes only four of its five values, so the fit pulls the two
+terminations weakly towards full loss absorption. The termination tails are
+first set from Gt/G through G ~ I^0.61, the law of the core table in
+section 2.2. Gt1 and Gt3 are then measured on their own cores, biased by the
+DAC at those ratios, and the ratios are corrected until both agree with the
+fit within 0.3%. The last fit settled at Gt1/G = 1.232 and Gt3/G = 0.598 in
+two rounds (tails 1.456 and 0.411 of the signal tail), with a worst
+magnitude error of 0.10 dB. Every node also carries grounded MIM (12, 7 and
+5 pF a side), which its common-mode loop needs and which is counted in the
+differential value.
 
 2. Block benches
 ================
@@ -61,20 +76,24 @@ its common-mode loop needs and which is counted in the differential value.
 
 ``make blocks`` sweeps I1 - I2 against the differential input (plus and minus
 0.4 V) on the schematic core at tt, for the parallel and the series wiring of
-the triode devices at three ratios. HD3 is taken from the static curve at
-0.2 V peak. The table shows that the series form stays near -26 dBc whatever
-the ratio, while the parallel form has its optimum at 0.25, which is the
-chosen ratio.
+the triode devices at three ratios of (W/L) triode to (W/L) input, with the
+triode drawn as two 2 um fingers. HD3 is taken from the static curve at
+0.2 V peak. The series form stays near -24 dBc whatever the ratio, while the
+parallel form has its optimum near 0.167, which is the chosen ratio.
 
 .. code-block:: text
 
    wiring    ratio  G(0) uS  HD3 dBc  Gm/Gm0 at vd = 0.1  0.2  0.3  0.4 V
-   parallel   0.20    47.45    -50.2  1.037  1.039  1.021  0.860
-   parallel   0.25    55.05    -59.3  1.020  0.987  0.905  0.651
-   parallel   0.30    61.32    -46.6  1.005  0.943  0.808  0.489
-   series     0.20    52.41    -26.5  0.880  0.510  0.125  0.065
-   series     0.25    59.48    -26.3  0.876  0.502  0.105  0.032
-   series     0.30    65.23    -26.2  0.872  0.495  0.096  0.014
+   parallel   0.13    44.79    -44.1  1.049  1.082  1.076  0.826
+   parallel   0.17    53.62    -62.9  1.029  1.009  0.902  0.520
+   parallel   0.20    60.38    -48.1  1.012  0.951  0.766  0.338
+   series     0.13    48.82    -23.7  0.839  0.364  0.071  0.059
+   series     0.17    58.07    -23.6  0.834  0.362  0.060  0.034
+   series     0.20    65.04    -23.5  0.830  0.360  0.054  0.022
+
+The same sweep with the triode as one 1.5/1 device, the first cut, had its
+optimum at 0.25. Split into two 0.75/1 fingers it stayed there (-91 dBc at
+0.25, schematic, tt), but the corner spread grew (section 3.9).
 
 .. image:: figures/core_flatness.png
 
@@ -88,47 +107,48 @@ at 0.2 V peak, on the schematic at tt.
 .. code-block:: text
 
    tail uA   G uS   go/G %   F      HD3 dBc
-     13.0   39.11    1.95  11.90    -96.6
-     18.0   48.04    2.05  14.22    -64.8
-     22.5   55.05    2.14  15.98    -59.2
-     28.0   62.79    2.24  17.71    -55.7
-     36.0   73.25    2.37  19.35    -52.0
+     13.0   37.96    2.02  12.09    -62.4
+     18.0   46.69    2.10  14.67    -59.4
+     22.5   53.55    2.17  16.69    -62.8
+     28.0   61.07    2.26  18.82    -74.2
+     36.0   70.87    2.37  21.27    -66.9
 
-F is about twice the planned budget of 8, because the tails and loads run at
-high gm for their headroom. The filter's noise still meets its row (about
-99 uVrms against 120 uVrms at tt).
+A fit of log G against log I over the table gives G ~ I^0.613. F is about
+twice the planned budget of 8, because the tails and loads run at high gm
+for their headroom. The filter's noise still meets its row (section 2.11).
 
 2.3 Headroom at ss_cold
 -----------------------
 
 The core's operating point at ss_cold with -200 mV differential input (the
-negative peak of 400 mVpp) is given below.
+negative peak of 400 mVpp) is given below, from ``make blocks`` on the
+schematic.
 
 .. code-block:: text
 
    device      Vds V   Vdsat V  margin mV
-   input        0.763    0.091       672
-   triode       0.092    0.088         3
-   tail         0.137    0.089        48
-   load         0.720    0.108       612
-   cmfb_pair    1.414    0.113      1301
-   cmfb_tail    0.206    0.085       121
-   source nodes s1 = 0.137 V, s2 = 0.229 V
+   input        0.731    0.071       660
+   triode       0.100    0.079        21
+   tail         0.169    0.086        84
+   load         0.720    0.120       600
+   cmfb_pair    1.415    0.113      1302
+   cmfb_tail    0.205    0.085       120
+   source nodes s1 = 0.169 V, s2 = 0.270 V
 
-The tails keep 48 mV over Vdsat, just under the planned 50 mV. The triode
-device is meant to sit near Vdsat.
+The tails keep 84 mV over Vdsat, above the planned 50 mV, because the wider
+input pair needs less gate drive. The triode device is meant to sit near
+Vdsat.
 
 2.4 Bias and DAC
----------------
+----------------
 
 The bias is a beta multiplier (K = 4) of nfet_01v8_lvt on a res_high_po
 resistor of about 24 kOhm, with a weak always-on pull-up and a start-up
 device that pulls the PMOS gate low until the loop runs. The DAC copies
 Iref/8 into unit sources of nfet_01v8 2/6, with a base of 8 units and bits
-of 1, 2, 4 and 8 units (x = 0.125). Its sum is mirrored into one tail-unit
-diode for each of vtail, vtail_t1, vtail_t3 and vbias. The block benches in
-benches/blocks/ gave the figures below on the schematic (Iref before the
-resistor was shortened to 72.9 um, which raised it to 3.36 uA at tt).
+of 1, 2, 4 and 8 units. Its sum is mirrored into one tail-unit diode for
+each of vtail, vtail_t1, vtail_t3 and vbias. The benches in benches/blocks/
+(``make blocks``) gave the figures below on the schematic, at code 8.
 
 .. list-table::
    :header-rows: 1
@@ -138,78 +158,295 @@ resistor was shortened to 72.9 um, which raised it to 3.36 uA at tt).
      - gm R of the reference device
      - Start-up current once up (uA)
    * - tt
-     - 3.13
-     - 0.916
+     - 3.36
+     - 0.910
      - 0.39
    * - ss_cold
-     - 2.12
-     - 0.918
+     - 2.26
+     - 0.913
      - 0.22
    * - ff_hot
-     - 4.46
-     - 0.903
+     - 4.80
+     - 0.897
      - 0.61
 
-Iref moves by 5% from 1.62 to 1.98 V at tt, through the output conductance
-of the multiplier's second device. The trim runs at the operating supply,
-so the static part is trimmed out. A tail of 8 units copies 0.96 of its
-diode with 0.3 V on its drain and 0.87 to 0.91 with 0.12 V. Bias plus DAC
-draw 28 uA at tt, code 8.
+Iref moves by 5.0% from 1.62 to 1.98 V at tt, and the tail current by
+7.3%, which moves the cutoff by 4.5% at one code (``signoff sim
+signoff/filter.toml trim --corner tt --at vdd=1.62,1.8,1.98``, schematic).
+Most of it comes from the drain voltage of the multiplier's K device, which
+follows the supply. Doubling or quadrupling the lengths of the multiplier's
+devices, or K = 16, cut the Iref drift to no better than 2.8%, so the drift
+is left to the trim, which runs at the operating supply. Bias plus DAC draw
+30 uA at tt, code 8.
 
-2.5 Trim code sweep at the three corners
-----------------------------------------
+2.5 Trim window at the corners and crossings
+--------------------------------------------
 
-The trim bench of ``bash .ci/run`` prints the cutoff of every code at 27 C
-on the schematic. The table lists them in kHz.
+The trim bench prints the cutoff of every code at 27 C. The table lists them
+in kHz, with the extracted core (``signoff sim signoff/filter.toml trim
+--corner tt,ss_cold,ff_hot`` and ``signoff sim benches/crossings.toml trim
+--corner`` with the six crossings).
 
 .. code-block:: text
 
-   code     tt   ss_cold   ff_hot
-      0    693      531      931
-      1    749      575     1003
-      2    800      616     1070
-      3    849      655     1135
-      4    897      692     1195
-      5    942      727     1253
-      6    986      762     1309
-      7   1026      795     1365
-      8   1066      827     1414
-      9   1104      859     1463
-     10   1143      888     1513
-     11   1180      917     1563
-     12   1215      946     1607
-     13   1251      974     1655
-     14   1286     1000     1700
-     15   1319     1029     1744
+   code     tt  ss_cold  ff_hot  ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh  sf_lv  fs_lv
+      0    705      541     946         569        902            890            550    688    686
+      1    758      584    1014         613        968            955            594    741    738
+      2    809      624    1082         655       1033           1017            634    790    788
+      3    859      662    1143         695       1092           1077            674    836    835
+      4    904      698    1201         733       1148           1134            712    881    879
+      5    948      733    1258         770       1202           1188            748    924    922
+      6    990      766    1313         804       1255           1240            783    965    963
+      7   1031      798    1367         838       1307           1289            815   1004   1004
+      8   1068      829    1415         870       1353           1337            845   1043   1042
+      9   1106      860    1463         903       1399           1386            876   1081   1082
+     10   1144      888    1512         932       1446           1436            906   1114   1116
+     11   1180      916    1560         961       1492           1484            936   1149   1152
+     12   1213      946    1603         992       1532           1531            962   1184   1189
+     13   1250      971    1651        1019       1578           1581            991   1215   1222
+     14   1282      998    1693        1047       1618           1631           1016   1249   1257
+     15   1316     1025    1738        1076       1661           1680           1043   1278   1291
+   code      6       14       1          12          1              2             13      7      7
 
-The codes picked are 6 at tt, 14 at ss_cold and 1 at ff_hot. The range
-fc(15)/fc(0) is 1.90, 1.94 and 1.87, above the planned 1.75. The largest
-step is 8.0, 8.2 and 7.6%, between codes 0 and 1, which is above the planned
-6.5%. A corner that falls midway between codes can then miss by up to 4.1%,
-so x = 0.125 is to be revisited with the corner work.
+Every corner and crossing picks a code from 1 to 14. The step between the
+two codes that bracket 1 MHz is 7.2% at ff_hot (codes 0 and 1), 6.8% at
+ff_hot_lv, 6.5% at ss_cold_rclow and under 4.2% elsewhere, all within the
+planned 7.5%. The window left is small at both ends: ff_hot picks code 0
+once its cutoffs rise by 2.0%, and ss_cold picks code 15 once they fall by
+1.1%. fc(14)/fc(1) at ss_cold is 1.71, and ff_hot and ss_cold lie 1.70 to
+1.74 apart at one code.
 
-2.6 Start-up device removed
----------------------------
+The ladder fit puts the typical corner on the fitted code 6 whatever the
+bias current, so the resistor sets only the current and the power. Where the
+other corners land follows from the base of 8 units and from the spread
+between the corners, which section 3.9 brought down from about 1.81 to
+about 1.72. The
+DAC was therefore kept as it was.
 
-The start-up bench was run with the start-up device's drain cut from the
-PMOS gate (a sed on a copy of the netlist in a scratch clone,
-``XMSTART vbp`` to ``XMSTART startup_open``), by
-``signoff sim signoff/filter.toml startup`` at each corner. At tt and
-ss_cold the bias stayed off and the output carried no tone at all
-(2e-13 and 6e-16 V), so the row gave no value and failed. At ff_hot the
-gain read -39.0 dB against the limit of plus or minus 0.5 dB. The bias
-there starts late, at about 258 us, from the subthreshold leakage of the
-multiplier's lvt devices, which grows by the loop gain of K = 4 near zero
-current. The unchanged filter passes the same bench at every corner.
+2.6 Start-up
+------------
+
+The start-up bench ramps the supply from 0 V in 200 us, with gmin at 1e-15
+and every node starting at 0 V (uic). It reads the 100 kHz gain over the
+last 3 periods of a 235 us run, from 205 to 235 us. The times below come
+from the schematic, read from v(xdut.xbias.vbn) and the supply current on
+copies of the deck of ``signoff sim signoff/filter.toml startup``, run to
+500 us as drawn and with tests/faults/startup_drain_open.patch applied. A
+bias counts as up when vbn reaches 90% of its clean value at the end of the
+ramp, and the supply current when it reaches 90% of its value at 200 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clean bias up (us)
+     - Clean supply current (us)
+     - Without start-up device (us)
+   * - tt
+     - 133
+     - 156
+     - none by 500
+   * - ss_cold
+     - 152
+     - 174
+     - none by 500
+   * - ff_hot
+     - 120
+     - 144
+     - 258
+
+The record opens 31 us after the slowest clean start and closes 23 us before
+the leakage start. A bias resistor 10% shorter or longer moved these times
+by less than 1 us. At ff_hot_lv and ff_hot_rchigh (1.62 V, 85 C) the faulty
+bias starts later, at 330 us. The tone measurement prints pass_db as -200 dB
+when the output tone lies below the resolution of the record. The planted
+start-up fault (``signoff run signoff/filter.toml``, extracted core) reads
+-83.5 to -134.9 dB over the three corners, so it fails the startup row by
+value at every corner.
 
 2.7 Node swing and common-mode step
 -----------------------------------
 
-``make checks`` at tt drives 400 mVpp differential at 900 kHz. Node 1
-swings 0.77, node 2 1.70 and the output 1.01 times the input, and the output
-HD3 there is -46.6 dBc. A 1 uA common-mode current step into both outputs at
-code 8 settles by 4.0 mV with 0.2% overshoot, which agrees with the 70
-degrees that the cmfb bench reads on node 3.
+``make checks`` at tt, on the extracted core, drives 400 mVpp differential
+at 900 kHz. Node 1 swings 0.76, node 2 1.64 and the output 0.99 times the
+input, and the output HD3 there is -51.4 dBc. A 1 uA common-mode current
+step into both outputs at code 8 settles by 3.9 mV with 1.5% overshoot,
+which agrees with the 69 to 71 degrees that the cmfb bench reads at tt.
+
+2.8 Output common mode and offset under mismatch
+------------------------------------------------
+
+The outcm bench solves the operating point at codes 0, 8 and 15 and prints
+the worst common-mode error from 0.9 V and the worst differential offset.
+The output_cm row takes the worst of 20 fixed-seed mismatch samples at every
+corner, against 50 mV. The specification sets no offset limit, so the offset
+is recorded as the goal spec.output_offset, the worst sample of a stretch
+row bounded at the ideal 0 mV. The table below comes from ``signoff run
+signoff/filter.toml`` (extracted core), and the matched column from
+``signoff sim signoff/filter.toml outcm --samples 0`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CM error, matched, schematic (mV)
+     - CM error, worst of 20, extracted (mV)
+     - Offset, worst of 20, extracted (mV)
+   * - tt
+     - 7.4
+     - 17.9
+     - 16.7
+   * - ss_cold
+     - 4.4
+     - 24.3
+     - 16.4
+   * - ff_hot
+     - 16.4
+     - 26.0
+     - 17.0
+
+The schematic core gave a worst offset of 30 to 31 mV. The extracted core
+draws a mismatch for every finger, so its offset is lower.
+
+2.9 Crossings
+-------------
+
+``make crossings`` runs every bench of signoff/filter.toml once at the six
+crossings of benches/crossings.toml and prints one table, in about 4 minutes
+with 4 jobs. psrr and outcm run their rows' 20 mismatch samples there, since
+a matched filter carries no differential supply tone. Every other bench runs
+matched. The figures below come from the extracted core.
+
+.. code-block:: text
+
+   CROSSINGS_TABLE
+
+2.10 Layout of the core
+-----------------------
+
+The core is drawn in one cell by layout/kgf_core.tcl, 29.2 um by 40.2 um,
+with its rows stacked from a vss rail at the bottom to a vdd rail at the
+top. Each row is a string of abutted single-finger kit devices. Horizontal
+metal-2 tracks run over the channels or between rows, and metal-3 columns
+join the rows. The floorplan is the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Arrangement
+   * - Loads
+     - one n-well inside an n-tap ring, ML1 and ML2 alternating drain by
+       drain, the CMFB diode as a finger of the same unit in its own island
+       of the well, dummies at both ends
+   * - Input pair
+     - M1A, M2A, M2B, M1B as four islands in common-centroid order, each
+       with a dummy at both ends, inside a p-tap ring around the nfet rows
+   * - Triode devices
+     - M3A, M4A, M4B, M3B in one diffusion (s1 A s2 B s1 B s2 A s1), dummies
+       at the ends, gates on the input pair's inp and inn tracks
+   * - Tails
+     - MT1 and MT2 in two rows as drain-sharing pairs, ABBA above and BAAB
+       below, a common centroid in two dimensions
+   * - CMFB
+     - a cross-coupled quad (the outp and outn devices on one diagonal, the
+       two vcm devices on the other), M5 and M6 sharing one source strip
+
+Every row but the diode island is mirrored about the centre line, and s1,
+s2, outp and outn each rise on a pair of metal-3 columns placed
+symmetrically about it. outn carries about 2.7 fF more wire than outp,
+because it runs on to the lower quad row, and s1 about 4.5 fF more than s2.
+Dummies share diffusion with their neighbours, so each has its gate, source
+and drain on that neighbour's net and LVS drops it as a shorted device.
+
+The pins are placed as below, in um from the cell's lower-left corner. The
+inputs and cmi lie on the left edge, the outputs and cmo on the right, so
+cores placed in a row join their nodes by straight tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - x
+     - y
+   * - inp, inn
+     - metal 2
+     - 0.33
+     - 25.68, 26.28
+   * - cmi
+     - metal 2
+     - 0.33
+     - 35.16
+   * - vbias
+     - metal 2
+     - 0.33
+     - 8.10
+   * - vtail
+     - metal 3
+     - 0.53
+     - 18.00
+   * - outn, outp, cmo
+     - metal 2
+     - 28.85
+     - 37.78, 36.98, 36.18
+   * - vcm
+     - metal 2
+     - 28.85
+     - 1.63
+   * - vdd, vss
+     - metal 1
+     - full width
+     - top and bottom rails
+
+``signoff run signoff/core.toml`` passes DRC (KLayout and Magic's full
+rules), LVS (19 devices, 11 ports) and core_hd3 in about 10 s. The planted
+layout fault draws M3's gate to inn and fails LVS. The extracted wiring adds
+24 fF on outp, 27 fF on outn, 8 fF on each input, 14 fF on cmo and 15 fF on
+cmi.
+
+.. image:: figures/kgf_core_layout.png
+
+2.11 The extracted core in the filter
+-------------------------------------
+
+kgf_core has its layout key in signoff/filter.toml, so every filter row
+simulates the extracted core. The core bench of ``make fit`` read the
+figures below at tt, code 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - G (uS)
+     - go (uS)
+     - Cin a side (fF)
+     - Cout a side (fF)
+   * - schematic
+     - 55.70
+     - 1.22
+     - 42.3
+     - 21.5
+   * - extracted
+     - 55.58
+     - 1.22
+     - 50.3
+     - 50.6
+
+The ladder keeps estimated wire loads on its own nets only. The eight cores
+are taken to stand in one row at a 30 um pitch, ordered by node, and each
+node is routed across its cores (4, 3 and 2 pitches) and on to its MIM bank
+(100, 100 and 150 um, node 3 also to the pins) at 0.12 fF/um. That gives
+26, 23 and 25 fF a side of routing, to which 2% of the floating MIM is added
+for its bottom plate. The common-mode nets cm1 to cm3 run across the cores
+that share them (120, 60 and 60 um), 14, 7 and 7 fF, split between cmo and
+cmi. The ladder was refit on the extracted core. The core bench of
+signoff/core.toml then reads g_us = 55.62 uS at tt, within 0.1% of the
+55.58 uS written in the ladder parameters.
+
+The results of ``signoff run signoff/filter.toml`` on the extracted core are
+in the README. With the schematic core and a fit on it, code 6 read 992 kHz
+at tt. With the extracted core and its own fit it reads 990 kHz.
 
 3. Design failures
 ==================
@@ -272,3 +509,78 @@ mirror is now pfet_01v8 and the pull-up's gates sit on vss.
 A pull-up of W = 0.42 um and L = 20 um stopped ss runs with a fatal model
 error (negative Pclm), and W = 0.42 um, L = 16 um warned at ss. It is now
 W = 0.5 um, L = 16 um, which runs clean at every corner.
+
+3.8 Block benches on another simulator set-up
+---------------------------------------------
+
+The first core bench and ladder fit ran plain ``ngspice -b``, while the
+sign-off runs ngspice with ``set ngbehavior=hsa``, which reads the kit's
+models differently. The first cut's core bench (benches/core_gm.sp of that
+cut, schematic, tt) read G = 55.05 uS and 56.2 uA of supply the first way
+and 52.12 uS and 60.9 uA the second, so every capacitor of the first ladder
+was 5.3% off and the trim absorbed it. Every own run now reads
+benches/spiceinit/.spiceinit through SPICE_USERINIT_DIR (the Makefile, the
+block benches, the ladder fit and the tests), and the ladder was refit. The
+G written in the ladder parameters went from 55.05 uS to 55.58 uS on the
+resized, extracted core, which the core bench of signoff/core.toml reads as
+55.62 uS.
+
+3.9 Narrow triode fingers widen the corner spread
+-------------------------------------------------
+
+Drawing each triode device as two fingers of 0.75/1 kept the flat-Gm ratio
+at tt, but the trim sweep (``signoff sim signoff/filter.toml trim``,
+schematic) then put ff_hot and ss_cold 1.80 to 1.83 apart at one code,
+against 1.72 to 1.75 with one 1.5/1 device. No base of the DAC then fits
+both corners into codes 1 to 14 with steps of 7.5%. A narrow triode
+device's threshold moves further over process than the input pair's, and
+its conductance, taken at a small overdrive, follows it. Wider and longer
+fingers cut the spread (1.65 at 1.5/2, 1.63 at 1.55/4), but longer ones
+make the cutoff drift with temperature (+8.6% at -40 C with 1.3/3, against
++2.5% at 0.75/1), which the cutoff_temp row cannot afford on top of a trim
+step. The triode is now two 1.5/2 fingers a side and the input pair was
+widened to 4.5/1 units to keep the ratio near its optimum, which gives a
+spread of 1.70 to 1.74 (extracted) and a drift of at most 6.2% over the
+corners and crossings (section 2.5).
+
+3.10 Output common mode under mismatch
+--------------------------------------
+
+With 20 mismatch samples the output_cm row reached 55 to 60 mV at ff_hot
+(schematic), against 50 mV. The loads were ten fingers of the CMFB diode
+against eight tail units, so the CMFB pairs had to run off balance and the
+matched output common mode already sat 37 mV high at ff_hot. Nine fingers
+bring it to 16 mV there and 7 mV at tt (``signoff sim signoff/filter.toml
+outcm --samples 0``, schematic), and the worst sample to 35 mV on the
+schematic and 26 mV on the extracted core.
+
+3.11 Block benches sharing a corner file
+----------------------------------------
+
+``make blocks`` stopped in its tail current sweep with "unknown subckt",
+because two benches running at once rewrote the corner header file while
+the other was reading it. The header is now written once per corner.
+
+3.12 Two trim searches
+----------------------
+
+The trim bench searched from 10 kHz with Python's crossing rule, and the
+decks searched from 100 kHz with ngspice's measure, so at some crossings
+rows ran one code off the judged one. There is now one search,
+benches/include/trim_search.inc, which every deck and the trim bench
+include, with one sweep (50 points a decade from 10 kHz to 5 MHz) and one
+crossing rule (benches/include/cutoff.inc, the last falling crossing of the
+maximum less 1 dB, linear in log frequency). The trim bench also checks that
+Python's cutoff of each held response agrees with it within 0.1%. Every
+bench that runs at the trimmed code prints trim_code, and the codes agree
+at the three corners and the six crossings.
+
+3.13 Start-up fault caught by timing
+------------------------------------
+
+With the start-up device's drain cut, the tone measurement raised "no tone"
+at tt and ss_cold, which is a crash and no catch. Only ff_hot failed by
+value, because leakage started the bias inside the 230 to 260 us record.
+The measurement now prints -200 dB for a silent output, and the record was
+moved to 205 to 235 us, between the clean start and the leakage start
+(section 2.6).

@@ -27,9 +27,9 @@ named in the design notes.
        flattens Gm (core HD3 near -26 dBc).
      - Triode devices in parallel between the sources, one gated by each
        input. Ratio 0.25 chosen from the sweep.
-     - ``make blocks`` (flat): parallel -50.2, -59.3, -46.6 dBc at ratios
-       0.2, 0.25, 0.3, series -26.5 to -26.2 dBc. The planted series fault is
-       not built yet and is listed as pending.
+     - ``make blocks`` (flat, schematic): parallel -44.1, -62.9, -48.1 dBc
+       at ratios 0.13, 0.167, 0.2, series -23.7 to -23.5 dBc. The planted
+       series fault comes with the model and is listed as pending.
    * - 2
      - critical
      - A unit Gm of 60 uS is out of reach at 15 to 20 uA a side, since
@@ -76,9 +76,9 @@ named in the design notes.
      - ngspice's gmin starts a beta multiplier from zero, so a fast-ramp
        start-up bench passes with or without the start-up device.
      - Slow ramp with uic and gmin at 1e-15.
-     - startup row at every corner. With the start-up device removed the
-       bench fails at every corner (design notes, section 2.6). The planted
-       fault comes with the corner work.
+     - startup row at every corner, and the planted start-up fault of
+       signoff/filter.toml, which fails the row by value at every corner
+       (design notes, section 2.6).
    * - 9
      - critical
      - A fault that halves the triode ratio can't fail hd3, because the trim
@@ -92,7 +92,8 @@ named in the design notes.
        file of its own, and a placement-only layout fault is invisible to LVS.
      - signoff/core.limits.toml is locked. The layout fault is a triode gate
        drawn to the wrong input.
-     - Not built yet (no layout), listed as pending.
+     - ``signoff validate`` on signoff/core.toml, and its planted layout
+       fault, which fails core lvs.
    * - 11
      - minor
      - At 0.9 of the cutoff node 2 swings about twice the input.
@@ -104,8 +105,8 @@ named in the design notes.
      - At ss_cold the source nodes sit near 0.13 V at the negative input
        peak, leaving the tails little saturation margin.
      - Tails of eight 4/2 fingers (Vdsat near 90 mV at ss_cold).
-     - ``make blocks`` (headroom): tail margin 48 mV at ss_cold,
-       vd = -200 mV.
+     - ``make blocks`` (headroom, schematic): tail margin 84 mV at
+       ss_cold, vd = -200 mV.
 
 2. Cases from the second review
 ===============================
@@ -136,3 +137,100 @@ an existing bench.
      - ripple_db is the worst of the 27 C, -40 C and 85 C responses at the
        held code, each measured up to its own cutoff.
      - trim bench, ripple row at every corner.
+
+3. Second round
+===============
+
+The first landing and the revised plan were read again. The table gives each
+finding of that round with its failing case, its severity, the fix taken and
+the test or run that covers it now. Figures come from the runs named in the
+design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 32 26 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 2.1
+     - major
+     - Block benches and the ladder fit ran ngspice without the kit set-up
+       of the sign-off (``set ngbehavior=hsa``), so G read 55.05 uS instead
+       of 52.12 uS and every capacitor was 5% off.
+     - One .spiceinit (benches/spiceinit) for every own run, found through
+       SPICE_USERINIT_DIR, and a refit.
+     - The core bench of signoff/core.toml reads g_us = 55.62 uS at tt,
+       within 0.1% of the 55.58 uS in the ladder parameters (design notes,
+       section 3.8).
+   * - 2.2
+     - major
+     - The window and step rules do not hold together for most bases, and
+       the first cut already broke the step rule at ff_hot.
+     - The corner spread was cut from about 1.81 to 1.72 by the triode's
+       finger shape (design notes, section 3.9). The base stays at 8 units
+       and the fit puts typical on code 6.
+     - Trim bench at the three corners and six crossings: codes 1 to 14,
+       bracketing steps of at most 7.2% (design notes, section 2.5).
+   * - 2.3
+     - major
+     - Two trim searches with different sweeps picked different codes.
+     - One search (trim_search.inc) with one sweep from 10 kHz and one
+       crossing rule (cutoff.inc), included by every deck and by the trim
+       bench.
+     - Every bench at the trimmed code prints trim_code, and ``make
+       crossings`` shows one code a crossing.
+   * - 2.4
+     - critical
+     - The series-wiring fault cannot reach the extracted core through a
+       schematic-only patch.
+     - The patch will change the schematic and layout/kgf_core.tcl alike.
+       It comes with the model and is listed as pending.
+     - Not built yet. The triode row of layout/kgf_core.tcl is one block of
+       three data lines, so the patch can redraw it in series.
+   * - 2.5
+     - major
+     - The start-up fault was caught at ff_hot only, by a timing accident,
+       and crashed the measurement elsewhere.
+     - pass_db floored at -200 dB for a silent output, record window at 205
+       to 235 us between the clean start and the leakage start.
+     - The [[fault]] startup_drain_open fails the startup row by value at
+       all three corners (design notes, section 2.6).
+   * - 2.6
+     - major
+     - The model bench would compare cutoffs at two temperatures, and the
+       fit converted Gt/G to tail currents with the square law.
+     - The fit takes G ~ I^0.61 from the core table, then measures Gt1 and
+       Gt3 on their own cores biased by the DAC until they agree within
+       0.3%. The model bench comes with the model.
+     - ``make fit`` (two rounds, design notes, section 1). model_cutoff is
+       listed as pending.
+   * - 2.7
+     - minor
+     - The input pair cannot be drawn as A B B A in one diffusion, since M1
+       and M2 share no net.
+     - Four diffusion islands in A B B A order, each with its own end
+       dummies.
+     - Core LVS in ``signoff run signoff/core.toml`` and the layout plot.
+   * - 2.8
+     - minor
+     - Halving the grounded compensation to save MIM would cost about 14
+       degrees of CMFB margin.
+     - No MIM was cut. The cut is work beyond the specification and comes
+       with the model.
+     - cmfb row at codes 0, 8 and 15 at every corner (68.5 degrees worst).
+   * - 2.9
+     - minor
+     - The common-mode nets and the wiring between cores carried no load.
+     - Wire loads sized from the drawn core's width and pin places, on each
+       node and on cm1 to cm3 (design notes, section 2.11).
+     - cmfb row at every corner on the extracted core with those loads.
+   * - 2.10
+     - minor
+     - Output common mode and offset were judged on a matched circuit.
+     - output_cm over 20 fixed-seed samples at every corner, and the worst
+       offset recorded as the goal spec.output_offset.
+     - output_cm row (26.0 mV worst, at ff_hot), offset 17.0 mV worst
+       (design notes, section 2.8).

@@ -139,6 +139,22 @@ select clear
 # Rows of abutted fingers and their wiring
 # ============================================================================
 
+# y of every m2 track and m1 rail a net at x drops to, with the vias
+proc drops {net x tracks rails} {
+    set ends {}
+    if {[dict exists $tracks $net]} {
+        foreach ty [dict get $tracks $net] {
+            via1 $x $ty
+            reach $net $ty $x
+            lappend ends $ty
+        }
+    }
+    if {[dict exists $rails $net]} {
+        lappend ends [dict get $rails $net]
+    }
+    return $ends
+}
+
 # strips: nets of the source and drain strips, left to right, one more
 # than the gates. A gate on the net of its outer strip is a dummy.
 # tracks: net -> y of its m2 tracks. Strips and gates reach them in m1,
@@ -157,18 +173,7 @@ proc row {kind x0 y strips gates tracks {rails {}}} {
         box values ${x}um [expr {$y - $offset}]um ${x}um [expr {$y - $offset}]um
         getcell $cell child 0 0
         set ystub [expr {$y + $sign * $stub}]
-        set ends {}
-        if {[dict exists $tracks $net]} {
-            foreach ty [dict get $tracks $net] {
-                via1 $x $ty
-                reach $net $ty $x
-                lappend ends $ty
-            }
-        }
-        if {[dict exists $rails $net]} {
-            lappend ends [dict get $rails $net]
-        }
-        foreach ty $ends {
+        foreach ty [drops $net $x $tracks $rails] {
             if {$ty != $ystub} {
                 rect m1 [expr {$x - 0.16}] $ystub [expr {$x + 0.16}] $ty
             }
@@ -179,18 +184,7 @@ proc row {kind x0 y strips gates tracks {rails {}}} {
     set j 0
     foreach net $strips {
         set x [expr {$x0 + ($j - 0.5) * $pitch}]
-        set ends {}
-        if {[dict exists $tracks $net]} {
-            foreach ty [dict get $tracks $net] {
-                via1 $x $ty
-                reach $net $ty $x
-                lappend ends $ty
-            }
-        }
-        if {[dict exists $rails $net]} {
-            lappend ends [dict get $rails $net]
-        }
-        foreach ty $ends {
+        foreach ty [drops $net $x $tracks $rails] {
             if {$ty < $bottom} {
                 rect m1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] $ty
             } elseif {$ty > $top} {

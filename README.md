@@ -38,35 +38,44 @@ The top cell kgf_filter has the pins below.
 
 ## 3. Results
 
-The figures below come from `bash .ci/run` (`signoff run signoff/filter.toml`)
-on the schematics, with every block as transistors. The trim code is chosen
-by each bench at 27 C: 6 at tt, 14 at ss_cold and 1 at ff_hot. Corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistor and MIM high) and ff_hot
-(1.98 V, 85 C, resistor and MIM low). None of these figures comes from an
-extracted layout yet.
+The figures below come from `bash .ci/run`, which runs `signoff run
+signoff/filter.toml` and `signoff run signoff/core.toml`. Every filter row
+simulates the core as extracted from its drawn layout (capacitance only),
+with the bias, the DAC and the ladder as schematics, so signoff labels them
+"on the schematic". The trim code is chosen by each bench at 27 C: 6 at tt,
+14 at ss_cold and 1 at ff_hot. Corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, resistor and MIM high) and ff_hot (1.98 V, 85 C, resistor
+and MIM low).
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Cutoff error at 27 C, best code | at most 4 % | 1.45 % | 0.04 % | 0.25 % |
-| Cutoff error at -40 and 85 C, code held | at most 10 % | 6.08 % | 4.61 % | 3.88 % |
-| Passband ripple (worst of 27, -40, 85 C) | at most 1.5 dB | 1.15 dB | 1.10 dB | 1.16 dB |
-| HD3, 400 mVpp at 100 kHz | at most -45 dBc (tt), -40 dBc | -64.3 dBc | -52.8 dBc | -68.4 dBc |
-| Input noise, 10 kHz to 1 MHz | at most 120 uVrms (tt) | 99.0 uVrms | | |
-| Supply rejection, 100 kHz, code 8, worst of 20 mismatch samples | at least 45 dB | 66.1 dB | 66.4 dB | 67.1 dB |
-| CMFB phase margin, worst node and code | at least 50 deg | 68.5 deg | 70.0 deg | 67.0 deg |
-| Start-up, 100 kHz gain after a slow ramp | within 0.5 dB | 0.00 dB | 0.10 dB | -0.05 dB |
-| Power, idle | at most 1.0 mW (tt) | 0.78 mW | | |
-| Passband gain at 100 kHz, transient | within 0.5 dB (tt) | 0.00 dB | | |
-| 4 MHz attenuation against 100 kHz | at least 30 dB | 42.3 dB | 41.0 dB | 42.8 dB |
-| Output common mode from 0.9 V, codes 0, 8, 15 | at most 50 mV | 25.5 mV | 11.2 mV | 40.6 mV |
-| Model cutoff against transistors | at most 3 % | not built | | |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| Cutoff error at 27 C, best code | at most 4 % | 0.98 % | 0.18 % | 1.38 % | core extracted |
+| Cutoff error at -40 and 85 C, code held | at most 10 % | 6.05 % | 5.15 % | 5.76 % | core extracted |
+| Passband ripple (worst of 27, -40, 85 C) | at most 1.5 dB | 1.04 dB | 1.03 dB | 1.04 dB | core extracted |
+| HD3, 400 mVpp at 100 kHz | at most -45 dBc (tt), -40 dBc | -58.7 dBc | -50.1 dBc | -57.9 dBc | core extracted |
+| Input noise, 10 kHz to 1 MHz | at most 120 uVrms (tt) | 100.4 uVrms | | | core extracted |
+| Supply rejection, 100 kHz, code 8, worst of 20 mismatch samples | at least 45 dB | 64.3 dB | 63.8 dB | 65.8 dB | core extracted |
+| CMFB phase margin, worst node and code | at least 50 deg | 70.0 deg | 71.5 deg | 68.5 deg | core extracted |
+| Start-up, 100 kHz gain after a slow ramp | within 0.5 dB | -0.05 dB | 0.05 dB | -0.11 dB | core extracted |
+| Power, idle | at most 1.0 mW (tt) | 0.78 mW | | | core extracted |
+| Passband gain at 100 kHz, transient | within 0.5 dB (tt) | -0.03 dB | | | core extracted |
+| 4 MHz attenuation against 100 kHz | at least 30 dB | 41.9 dB | 40.6 dB | 42.4 dB | core extracted |
+| Output common mode from 0.9 V, codes 0, 8, 15, worst of 20 mismatch samples | at most 50 mV | 17.9 mV | 24.3 mV | 26.0 mV | core extracted |
+| Differential offset, worst of 20 mismatch samples (recorded) | none | 16.7 mV | 16.4 mV | 17.0 mV | core extracted |
+| Core HD3, 400 mVpp at 100 kHz, core alone | at most -40 dBc | -64.0 dBc | -64.9 dBc | -56.7 dBc | extracted |
+| Model cutoff against transistors | at most 3 % | not built | | | |
 
-Rows not met yet, and parts not built yet, are listed in signoff/pending,
-which CI prints.
+The drawn core passes DRC and LVS, and both planted faults of this stage are
+caught: the start-up device's drain cut fails the start-up row at every
+corner, and a triode gate drawn to the wrong input fails core LVS. The six
+corner crossings, the trim window and the design failures are recorded in
+doc/design_notes.rst. Rows not met yet, and parts not built yet, are listed
+in signoff/pending, which CI prints.
 
 ## 4. Build and test
 
-The project needs ngspice, xschem, the SKY130 PDK under `PDK_ROOT`, Python 3
+The project needs ngspice, xschem, Magic (with Netgen and KLayout, which
+signoff runs for DRC and LVS), the SKY130 PDK under `PDK_ROOT`, Python 3
 with numpy, scipy and pytest, and `signoff`, the sign-off command of this
 project's flow. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
@@ -74,12 +83,16 @@ project's flow. Only a run whose last line is `SIGNOFF PASS` is signed off.
 | Command | Does |
 |---|---|
 | `bash .ci/run` | installs the Python packages, then runs `make test`, which is what CI runs |
-| `make test` | netlists the schematics, runs pytest and `signoff run` on each configuration in signoff/, prints signoff/pending |
-| `make` | netlists everything and runs the main benches at tt, printing the results table |
-| `make fit` | core bench at tt, then the ladder fit, which rewrites spice/kgf_ladder_params.spice |
-| `make blocks` | core block benches (triode ratio and wiring, tail current sweep, ss_cold headroom); needs matplotlib |
-| `make checks` | node swing at 900 kHz and a common-mode step, outside CI |
+| `make test` | netlists the schematics, draws the core, runs pytest and `signoff run` on each configuration in signoff/, prints signoff/pending |
+| `make` | netlists and draws everything and runs the main benches at tt, printing the results table |
+| `make layout` | draws kgf_core with Magic into build/layout/ (`make layout-plot` redraws doc/figures/kgf_core_layout.png) |
+| `make fit` | extracts the drawn core, runs the core bench at tt and the ladder fit, which rewrites spice/kgf_ladder_params.spice |
+| `make blocks` | core block benches (triode ratio and wiring, tail current sweep, ss_cold headroom) and bias and DAC benches; needs matplotlib |
+| `make checks` | node swing at 900 kHz and a common-mode step on the extracted core, outside CI |
+| `make crossings` | every filter bench once at the six corner crossings of benches/crossings.toml, outside CI |
 
+Every own ngspice run reads benches/spiceinit/.spiceinit, the sign-off's
+set-up for the kit (`set ngbehavior=hsa`, one thread).
 The build writes only under build/.
 
 ## 5. Files
@@ -87,10 +100,11 @@ The build writes only under build/.
 | Path | Holds |
 |---|---|
 | xschem/ | leaf schematics and symbols: kgf_transconductor, kgf_cmfb, kgf_core, kgf_bias, kgf_trim_dac |
+| layout/ | the Magic script that draws kgf_core, and its plot script |
 | spice/ | hand-written ladder and top, and the generated ladder parameters |
 | design/ | the ladder fit |
-| benches/ | sign-off benches, their includes, block benches, corner headers |
+| benches/ | sign-off benches, their includes, block benches, the crossings configuration, the ngspice set-up |
 | measure/ | cutoff, ripple, HD3, tone and supply-rejection measurements on ngspice raw files |
-| tests/ | pytest cases of the measurements |
-| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | pytest cases of the measurements, and the planted faults in tests/faults/ |
+| signoff/ | the locked limits, the configurations of the filter and of the drawn core, and the pending list |
 | doc/ | design review, design notes and figures |
