@@ -312,14 +312,36 @@ draws a mismatch for every finger, so its offset is lower.
 -------------
 
 ``make crossings`` runs every bench of signoff/filter.toml once at the six
-crossings of benches/crossings.toml and prints one table, in about 4 minutes
-with 4 jobs. psrr and outcm run their rows' 20 mismatch samples there, since
-a matched filter carries no differential supply tone. Every other bench runs
-matched. The figures below come from the extracted core.
+crossings of benches/crossings.toml and prints one table, in about 26
+minutes with 4 jobs. psrr and outcm run their rows' 20 mismatch samples
+there, since a matched filter carries no differential supply tone. Every
+other bench runs matched. The figures below come from the extracted core.
 
 .. code-block:: text
 
-   CROSSINGS_TABLE
+   Figure (limit)                 ss_cold_hv  ff_hot_lv  ss_cold_rclow  ff_hot_rchigh   sf_lv   fs_lv
+   cutoff error % (4)                  0.82       3.21           1.71           0.88    0.41    0.36
+   cutoff error held % (10)            6.33       7.25           4.51           6.59    5.09    4.79
+   ripple dB (1.5)                     1.06       1.03           1.06           1.01    1.06    1.01
+   HD3 dBc (-40, -45 at tt)          -49.78     -57.14         -44.98         -64.42  -58.20  -60.99
+   noise uVrms (120 at tt)            82.07     118.78          85.54         113.00   99.78   98.68
+   PSRR dB, worst of 20 (45)          68.24      58.67          64.16          59.78   60.54   61.87
+   CMFB margin deg (50)               71.00      69.11          68.17          71.83   70.40   70.26
+   start-up dB (0.5)                   0.12      -0.19           0.15          -0.33   -0.06   -0.16
+   power mW (1.0 at tt)                0.86       0.64           0.49           0.93    0.72    0.72
+   passband gain dB (0.5 at tt)        0.12      -0.15           0.16          -0.31   -0.03   -0.15
+   4 MHz attenuation dB (30)          40.68      43.21          40.78          42.92   41.44   41.34
+   output CM mV, worst of 20 (50)     20.90      20.29          23.41          18.47   19.67   16.76
+   offset mV, worst of 20 (none)      16.53      16.85          16.42          16.75   16.73   16.58
+   trim code, every bench                12          1              2             13       7       7
+
+No row that applies at every corner is missed at a crossing, and every bench
+that searches the code picks the same one. The rows that the specification
+sets at the typical corner alone come closest there: HD3 reads -45.0 dBc at
+ss_cold_rclow (the typical limit is -45 dBc, the every-corner one -40 dBc),
+noise 118.8 uVrms at ff_hot_lv and power 0.93 mW at ff_hot_rchigh. The
+stretch row hd3_best (-50 dBc at tt) would miss at ss_cold_hv and
+ss_cold_rclow. These cases stay recorded here, because no row applies there.
 
 2.10 Layout of the core
 -----------------------
