@@ -17,7 +17,7 @@ export HOME ?= /tmp
 # kit's models as the sign-off does.
 export SPICE_USERINIT_DIR := $(CURDIR)/benches/spiceinit
 
-.PHONY: all netlist fit typical signoff test blocks checks clean
+.PHONY: all netlist fit typical signoff test blocks checks crossings layout layout-plot clean
 
 all: typical
 
@@ -61,7 +61,6 @@ checks: netlist build/extracted/kgf_core.spice
 	$(PYTHON) benches/filter_checks.py all --corner $(CORNER)
 
 # ---- every bench once at the crossings, outside CI
-.PHONY: crossings
 crossings: netlist
 	$(PYTHON) benches/crossings.py
 
@@ -70,7 +69,6 @@ crossings: netlist
 # exits 0 when the script stops on an error.
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-plot
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/kgf_core.gds

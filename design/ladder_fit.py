@@ -63,13 +63,17 @@ DRIVERS = (4, 2, 2)
 READERS = (2, 2, 2)
 
 
-def run_core_bench(core, ratios):
-    """Figures of the core bench at tt with the termination tails at ratios."""
+def prepare_core_bench(core):
+    """Corner header and core netlist that every round of the core bench reads."""
     WORK.mkdir(parents=True, exist_ok=True)
     header = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), "tt"],
                             check=True, capture_output=True, text=True).stdout
     (WORK / "corner.spice").write_text(header)
     shutil.copyfile(core, WORK / "core.spice")
+
+
+def run_core_bench(ratios):
+    """Figures of the core bench at tt with the termination tails at ratios."""
     (WORK / "terminations.spice").write_text(
         f".param kgf_rt1={ratios[0]:.6f} kgf_rt3={ratios[1]:.6f}\n")
     result = subprocess.run(["ngspice", "-b", str(BENCH)], cwd=ROOT, env=SPICE_ENV,
@@ -170,14 +174,14 @@ def node_banks(figures, fitted):
     return banks
 
 
-def terminations(core, fitted, exponent):
+def terminations(fitted, exponent):
     """Termination tail ratios whose measured Gt meet the fitted ones."""
     targets = (fitted["gt1"] / fitted["g"], fitted["gt3"] / fitted["g"])
     # G follows the tail current as I^exponent, which gives the first guess
     ratios = [target ** (1 / exponent) for target in targets]
     history = []
     for _ in range(ROUNDS):
-        figures = run_core_bench(core, ratios)
+        figures = run_core_bench(ratios)
         measured = (figures["gt1_us"] / figures["g_us"], figures["gt3_us"] / figures["g_us"])
         history.append((tuple(ratios), measured))
         errors = [m / target - 1 for m, target in zip(measured, targets)]
@@ -230,10 +234,11 @@ def main():
     core = (ROOT / args.core).resolve()
     if not core.is_file():
         raise SystemExit(f"ladder_fit.py: no core netlist {core}")
-    figures = run_core_bench(core, (1.0, 1.0))
+    prepare_core_bench(core)
+    figures = run_core_bench((1.0, 1.0))
     fitted = fit(figures)
     banks = node_banks(figures, fitted)
-    ratios, final, history = terminations(core, fitted, args.exponent)
+    ratios, final, history = terminations(fitted, args.exponent)
     if abs(final["g_us"] / figures["g_us"] - 1) > 1e-4:
         raise SystemExit("ladder_fit.py: G moved with the termination tails")
     write_params(ROOT / args.output, args.core, figures, fitted, banks, ratios, history)
