@@ -6,7 +6,7 @@ XSCHEM_RC   := xschem/xschemrc
 NETLIST_DIR := build/netlist
 CELLS       := kgf_core kgf_bias kgf_trim_dac
 NETLISTS    := $(CELLS:%=$(NETLIST_DIR)/%.spice)
-BENCHES     := trim function hd3 noise psrr cmfb startup power outcm
+BENCHES     := trim function hd3 noise psrr cmfb startup power outcm model
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
 PYTHON      ?= python3
@@ -17,7 +17,7 @@ export HOME ?= /tmp
 # kit's models as the sign-off does.
 export SPICE_USERINIT_DIR := $(CURDIR)/benches/spiceinit
 
-.PHONY: all netlist fit typical signoff test blocks checks crossings layout layout-plot clean
+.PHONY: all netlist model fit typical signoff test blocks checks crossings layout layout-plot clean
 
 all: typical
 
@@ -31,6 +31,13 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	  -o $(NETLIST_DIR) -N $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
+# ---- Verilog-A core model, compiled by OpenVAF
+model: build/model/kgf_gm.osdi
+
+build/model/kgf_gm.osdi: model/kgf_gm.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 # ---- ladder fit from the core bench at typical, on the extracted core
 build/extracted/kgf_core.spice: layout netlist
 	signoff extract signoff/core.toml kgf_core
@@ -41,7 +48,7 @@ fit: netlist build/extracted/kgf_core.spice
 # ---- main benches at one corner, results table
 # Every bench runs, then the target fails if any of them missed a row or
 # gave no figure.
-typical: netlist layout
+typical: netlist layout model
 	@rm -f build/typical.txt
 	@failed=""; for bench in $(BENCHES); do \
 	  signoff sim signoff/filter.toml $$bench --corner $(CORNER) > build/typical.$$bench.txt 2>&1 \
@@ -80,10 +87,10 @@ layout-plot: layout
 	$(PYTHON) layout/plot_layout.py build/layout/kgf_core.gds doc/figures/kgf_core_layout.png
 
 # ---- what CI runs
-signoff: netlist layout
+signoff: netlist layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlist layout
+test: netlist layout model
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "---- signoff/pending"; cat signoff/pending

@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py : Verilog-A core model fitted and checked at one corner
+# ============================================================================
+"""Command bench of the model_cutoff and model_hd3 rows."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import hd3, rawfile, response  # noqa: E402
+
+OSDI = ROOT / "build" / "model" / "kgf_gm.osdi"
+LADDER = ROOT / "spice" / "kgf_ladder.spice"
+CELLS = ROOT / "benches" / "include" / "core_cells.inc"
+
+# Each core's role follows from the tail line it runs on.
+ROLES = {"vtail": "sig", "vtail_t1": "t1", "vtail_t3": "t3"}
+FIGURE_SUFFIX = {"sig": "", "t1": "_t1", "t3": "_t3"}
+
+A_PEAK = 0.2                    # V, input peak of the 400 mVpp hd3 row
+F_CHECK = 4e6                   # second point of comparison
+SELF_CHECK = 0.01               # model cores refitted against their parameters
+
+
+# ---- ngspice ----------------------------------------------------------------
+
+def simulate(workdir, name, text, needed):
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
+        raise SystemExit(f"model.py: ngspice failed, see {log}")
+    figures = {key: float(value) for key, value in
+               re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)}
+    missing = [key for key in needed if key not in figures]
+    if missing:
+        raise SystemExit(f"model.py: {log} lacks {', '.join(missing)}")
+    return figures
+
+
+# ---- transistor filter: code at 27 C, cutoff at the corner --------------------
+
+def transistor_deck(header, netlist, workdir):
+    return "\n".join([
+        "* model bench: transistor filter at the held code",
+        f".include {header}",
+        f".include {netlist}",
+        ".include benches/include/harness.inc",
+        ".include benches/include/trim_search.inc",
+        "vdd vdd 0 {vdd}",
+        "vsigp sigp 0 dc 0.9 ac 0.5",
+        "vsign sign 0 dc 0.9 ac -0.5",
+        ".control",
+        "ac dec 50 10k 5meg",
+        ".include benches/include/cutoff.inc",
+        'echo "fc_transistor_hz = $&cutoff"',
+        f"write {workdir}/transistor.raw v(outp) v(outn)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+# ---- cores through bias and DAC at the held code ------------------------------
+
+def cores_deck(header, netlist, code, workdir):
+    lines = [
+        "* model bench: signal, t1 and t3 cores at the held code",
+        f".include {header}",
+        f".include {netlist}",
+        ".include spice/kgf_ladder_params.spice",
+        "vdd vdd 0 {vdd}",
+        "vcm vcm 0 0.9",
+    ]
+    for bit in range(4):
+        level = "vdd" if (code >> bit) & 1 else "0"
+        lines.append(f"vtrim{bit} trim{bit} {level} 0")
+    lines += [
+        "xbias iref vdd 0 kgf_bias",
+        "xdac iref trim0 trim1 trim2 trim3 vtail vtail_t1 vtail_t3 vbias vdd 0 kgf_trim_dac",
+        ".control",
+        f"set core_raw = {workdir}/cores.raw",
+        ".endc",
+        f".include {CELLS.relative_to(ROOT)}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def core_figures():
+    names = []
+    for suffix in FIGURE_SUFFIX.values():
+        names += [f"go{suffix}_us", f"cin{suffix}_ff", f"cout{suffix}_ff"]
+    return ["g_us", "gt1_us", "gt3_us"] + names
+
+
+def cubic(raw):
+    """G3 per role from the wide sweep, matching each core's third harmonic at A_PEAK."""
+    plot = rawfile.read(raw)[0]
+    sweep = plot.scale().real
+    if sweep[0] > -A_PEAK or sweep[-1] < A_PEAK:
+        raise SystemExit(f"model.py: {raw} does not sweep to {A_PEAK} V")
+    theta = np.linspace(0, math.pi, 2001)
+    drive = A_PEAK * np.cos(theta)
+    result = {}
+    for role in ROLES.values():
+        current = np.interp(drive, sweep, plot.vector(f"id_{role}").real)
+        third = 2 / math.pi * np.trapezoid(current * np.cos(3 * theta), theta)
+        result[role] = 4 * third / A_PEAK ** 3
+    return result
+
+
+def parameters(figures, cubics):
+    gains = {"sig": figures["g_us"], "t1": figures["gt1_us"], "t3": figures["gt3_us"]}
+    fitted = {}
+    for role, suffix in FIGURE_SUFFIX.items():
+        fitted[role] = dict(
+            g=gains[role] * 1e-6,
+            g3=cubics[role],
+            go=figures[f"go{suffix}_us"] * 1e-6,
+            cin=figures[f"cin{suffix}_ff"] * 1e-15,
+            cout=figures[f"cout{suffix}_ff"] * 1e-15,
+        )
+    return fitted
+
+
+# ---- model cores in place of kgf_core -------------------------------------------
+
+def modelled(text, old=None, new=None):
+    """Text with each kgf_core instance replaced by the model core of its role."""
+    lines, count = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 13 and words[0][0] in "xX" and words[-1] == "kgf_core":
+            if words[6] not in ROLES:
+                raise SystemExit(f"model.py: no model role for tail line {words[6]}")
+            words[-1] = f"kgf_model_{ROLES[words[6]]}"
+            line, count = " ".join(words), count + 1
+        lines.append(line)
+    if count == 0:
+        raise SystemExit("model.py: no kgf_core instance to replace")
+    text = "\n".join(lines) + "\n"
+    if old:
+        text = re.sub(rf"^(\.(subckt|ends) ){old}\b", rf"\g<1>{new}", text, flags=re.M)
+    return text
+
+
+def model_cards(fitted):
+    lines = [".control", f"pre_osdi {OSDI}", ".endc"]
+    for role, values in fitted.items():
+        lines.append(f".model kgf_gm_{role} kgf_gm g={values['g']:.6e} g3={values['g3']:.6e} "
+                     f"go={values['go']:.6e} cin={values['cin']:.6e} cout={values['cout']:.6e}")
+        # The model ignores the tail and common-mode pins, which only need a DC path.
+        lines += [
+            f".subckt kgf_model_{role} inp inn outp outn vcm vtail vbias cmo cmi vdd vss",
+            f"ncore inp inn outp outn vcm kgf_gm_{role}",
+            "rtail vtail vss 1g",
+            "rbias vbias vss 1g",
+            "rcmo cmo vss 1g",
+            "rcmi cmi vss 1g",
+            f".ends kgf_model_{role}",
+        ]
+    return lines
+
+
+def model_ladder_deck(header, fitted, workdir):
+    (workdir / "model_ladder.spice").write_text(
+        modelled(LADDER.read_text(), "kgf_ladder", "kgf_ladder_model"))
+    return "\n".join([
+        "* model bench: ladder of model cores",
+        *model_cards(fitted),
+        f".include {header}",
+        ".include spice/kgf_ladder_params.spice",
+        f".include {workdir}/model_ladder.spice",
+        "vdd vdd 0 {vdd}",
+        "vcm vcm 0 0.9",
+        "vsigp sigp 0 dc 0.9 ac 0.5 sin(0.9 0.1 100k)",
+        "vsign sign 0 dc 0.9 ac -0.5 sin(0.9 -0.1 100k)",
+        "rsp sigp inp 1k",
+        "rsn sign inn 1k",
+        "xladder inp inn outp outn vcm vtail vtail_t1 vtail_t3 vbias",
+        "+ cm1 cm1 cm2 cm2 cm3 cm3 vdd 0 kgf_ladder_model",
+        "xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21",
+        "xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21",
+        ".control",
+        "ac dec 50 10k 5meg",
+        ".include benches/include/cutoff.inc",
+        'echo "fc_model_hz = $&cutoff"',
+        f"write {workdir}/model_ac.raw v(outp) v(outn)",
+        "tran 10n 50u 0 10n",
+        f"write {workdir}/model_hd3.raw v(outp) v(outn)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def self_check_deck(fitted, workdir):
+    (workdir / "model_cells.inc").write_text(modelled(CELLS.read_text()))
+    return "\n".join([
+        "* model bench: model cores on the core bench",
+        *model_cards(fitted),
+        "vdd vdd 0 1.8",
+        "vcm vcm 0 0.9",
+        ".control",
+        f"set core_raw = {workdir}/model_cores.raw",
+        ".endc",
+        f".include {workdir}/model_cells.inc",
+        ".end",
+    ]) + "\n"
+
+
+# ---- comparison -------------------------------------------------------------
+
+def response_at(raw, freq):
+    plot = rawfile.read(raw)[0]
+    scale = plot.scale().real
+    gain = response.mag_db(plot.vector("v(outp)") - plot.vector("v(outn)"))
+    return float(np.interp(math.log(freq), np.log(scale), gain) - gain[0])
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model")).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    if not OSDI.is_file():
+        raise SystemExit(f"model.py: no compiled model {OSDI}, run make model")
+
+    # transistors
+    transistor = simulate(workdir, "transistor", transistor_deck(header, netlist, workdir),
+                          ["trim_code", "fc_transistor_hz"])
+    code = int(transistor["trim_code"])
+    cores = simulate(workdir, "cores", cores_deck(header, netlist, code, workdir), core_figures())
+    fitted = parameters(cores, cubic(workdir / "cores.raw"))
+
+    # model cores refitted on the same bench
+    check = simulate(workdir, "model_cores", self_check_deck(fitted, workdir), core_figures())
+    refit = parameters(check, cubic(workdir / "model_cores.raw"))
+    worst = max(abs(refit[role][key] / value - 1)
+                for role, values in fitted.items() for key, value in values.items() if value)
+    if worst > SELF_CHECK:
+        raise SystemExit(f"model.py: model cores give their parameters back only within "
+                         f"{worst:.2%}")
+
+    # model ladder
+    model = simulate(workdir, "model_ladder", model_ladder_deck(header, fitted, workdir),
+                     ["fc_model_hz"])
+    model_hd3 = dict(hd3.figures([str(workdir / "model_hd3.raw"), "--plus", "v(outp)",
+                                  "--minus", "v(outn)", "--f0", "100e3", "--periods", "3"]))
+
+    # figures
+    print(f"trim_code = {code}")
+    for role, values in fitted.items():
+        print(f"g_{role}_us = {values['g'] * 1e6:.5g}")
+        print(f"g3_{role}_ua_per_v3 = {values['g3'] * 1e6:.5g}")
+        print(f"go_{role}_us = {values['go'] * 1e6:.5g}")
+        print(f"cin_{role}_ff = {values['cin'] * 1e15:.5g}")
+        print(f"cout_{role}_ff = {values['cout'] * 1e15:.5g}")
+    print(f"model_check_pct = {worst * 100:.3g}")
+    fc_transistor = transistor["fc_transistor_hz"]
+    fc_model = model["fc_model_hz"]
+    print(f"fc_transistor_hz = {fc_transistor:.6g}")
+    print(f"fc_model_hz = {fc_model:.6g}")
+    print(f"fc_diff_pct = {abs(fc_model / fc_transistor - 1) * 100:.4g}")
+    at_check = [response_at(workdir / name, F_CHECK) for name in ("transistor.raw", "model_ac.raw")]
+    print(f"gain_4meg_transistor_db = {at_check[0]:.4g}")
+    print(f"gain_4meg_model_db = {at_check[1]:.4g}")
+    print(f"gain_4meg_diff_db = {abs(at_check[1] - at_check[0]):.4g}")
+    print(f"model_hd3_dbc = {model_hd3['hd3_dbc']:.4g}")
+
+
+if __name__ == "__main__":
+    main()
