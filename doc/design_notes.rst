@@ -470,6 +470,130 @@ The results of ``signoff run signoff/filter.toml`` on the extracted core are
 in the README. With the schematic core and a fit on it, code 6 read 992 kHz
 at tt. With the extracted core and its own fit it reads 990 kHz.
 
+2.12 Verilog-A model of the core
+--------------------------------
+
+model/kgf_gm.va describes one core by its equations. The differential
+output current G vd + G3 vd^3 flows into outp and out of outn, a
+conductance go joins outp and outn, cin and cout load each input and output
+to ground, and a conductance gcm (100 uS) holds the output common mode at
+vcm in place of the CMFB. It is continuous-time, and ``make model`` compiles
+it with OpenVAF into build/model/kgf_gm.osdi, which every model deck loads
+with pre_osdi.
+
+The model bench (benches/model.py, a command bench of signoff/filter.toml)
+runs at each corner in four steps:
+
+1. The one trim search picks the code on the transistor filter at 27 C, and
+   the cutoff is measured at the corner's own temperature with that code
+   held.
+2. The core bench (benches/include/core_cells.inc, also used by the ladder
+   fit) runs the extracted core through kgf_bias and kgf_trim_dac at that
+   code and temperature, with one core on each of the vtail, vtail_t1 and
+   vtail_t3 lines. G comes from a 20 mV sweep, go from a 20 mV sweep of the
+   held outputs, cin and cout from a 1 MHz AC run. G3 is set so that the
+   cubic gives the core's own third harmonic at 0.2 V peak, the input peak
+   of the hd3 row, from a sweep of plus and minus 0.3 V.
+3. The same core bench runs on the model cores, and the bench stops if any
+   parameter comes back more than 1% off (it comes back within 0.001%).
+4. The ladder of spice/kgf_ladder.spice is rebuilt with each kgf_core
+   replaced by the model core of its tail line, with the same MIM banks,
+   wire loads, source and 1 pF loads, at the corner's temperature. Its
+   cutoff gives fc_diff_pct, and a 400 mVpp transient at 100 kHz gives
+   model_hd3_dbc.
+
+The fitted parameters and the comparison below come from ``signoff sim
+signoff/filter.toml model --corner tt,ss_cold,ff_hot`` on the extracted
+core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trim code
+     - 6
+     - 14
+     - 1
+   * - G, signal / t1 / t3 (uS)
+     - 55.58 / 68.34 / 33.24
+     - 65.82 / 80.85 / 38.10
+     - 48.31 / 59.46 / 29.37
+   * - G3, signal / t1 / t3 (uA/V^3)
+     - 2.49 / -3.05 / -1.18
+     - -6.24 / -16.94 / -22.88
+     - 7.40 / 4.18 / 4.59
+   * - go, signal / t1 / t3 (uS)
+     - 1.219 / 1.602 / 0.658
+     - 1.409 / 1.834 / 0.746
+     - 1.067 / 1.408 / 0.587
+   * - cin, signal (fF)
+     - 50.3
+     - 51.2
+     - 49.6
+   * - cout, signal (fF)
+     - 50.6
+     - 54.4
+     - 46.9
+   * - cutoff, transistors (kHz)
+     - 990.2
+     - 1051.2
+     - 965.6
+   * - cutoff, model (kHz)
+     - 998.0
+     - 1060.2
+     - 975.5
+   * - fc_diff_pct (model_cutoff, at most 3 %)
+     - 0.79
+     - 0.86
+     - 1.03
+   * - gain at 4 MHz, transistors / model (dB)
+     - -41.97 / -41.80
+     - -40.49 / -40.37
+     - -42.51 / -42.32
+   * - HD3 at 400 mVpp, model (dBc)
+     - -62.5
+     - -53.1
+     - -60.3
+   * - HD3 at 400 mVpp, transistors, hd3 bench (dBc)
+     - -58.7
+     - -50.1
+     - -57.9
+
+The model reads the cutoff 0.8 to 1.0% high at every corner, and the
+response at 4 MHz within 0.2 dB, which is the second point of comparison.
+The model's HD3 lies 3 to 4 dB below the transistors'. The cubic holds only
+the cores' transconductance, so distortion from elsewhere in the transistor
+filter (output conductance, CMFB, junction capacitance) is left out. Which of
+these makes up the difference was not separated. The long records in
+section 2.14 show where the cubic stops following the transistors.
+
+2.13 Series-wiring fault
+------------------------
+
+tests/faults/series_triode.patch wires the triode devices in series between
+the sources, M3 (gate inp) from s1 to a new node mid and M4 (gate inn) from
+mid to s2, in xschem/kgf_transconductor.sch and in layout/kgf_core.tcl
+alike (the triode strips become s1 s1 mid s2 mid s1 s1, with mid on the
+spare track below s2). On a patched clone, ``signoff run
+signoff/core.toml`` passed DRC and LVS (netgen: 26 devices and 16 nets a
+side, one net more than the clean core), and core_hd3 read -25.5, -21.7 and
+-28.5 dBc at tt, ss_cold and ff_hot against -64.0, -64.9 and -56.7 dBc for
+the parallel form. The series devices also lower G (28.6 uS at tt and code
+15, against 55.6 uS for the clean core at code 6), so the trim search stops
+at code 15 with the cutoff at 0.49 MHz.
+
+On the same clone, ``signoff sim signoff/filter.toml hd3 --corner
+tt,ss_cold,ff_hot`` read -38.3, -23.8 and -40.8 dBc, so the hd3 row fails by
+value at tt and ss_cold. ff_hot stays just inside -40 dBc, because the
+filter there runs far below its cutoff. ``signoff sim signoff/filter.toml
+model --corner tt`` read G3 = -56.0 uA/V^3 for the signal core (2.5 uA/V^3
+clean) and model_hd3_dbc = -38.8 dBc, which fails the model_hd3 row. Both
+[[fault]] entries of signoff/filter.toml use the patch, built by ``make
+netlist layout``.
+
 3. Design failures
 ==================
 
@@ -606,3 +730,13 @@ value, because leakage started the bias inside the 230 to 260 us record.
 The measurement now prints -200 dB for a silent output, and the record was
 moved to 205 to 235 us, between the clean start and the leakage start
 (section 2.6).
+
+3.14 Core bench reading G = 0
+-----------------------------
+
+When the core bench was moved into benches/include/core_cells.inc, G and go
+came out as exactly zero while the capacitances were right. ngspice's deriv
+of an inline expression, deriv((i(esp) - i(esn))/2), returns zeros, because
+the expression carries no sweep scale. Each current is now a named vector
+first, as before, and ``make fit`` writes spice/kgf_ladder_params.spice
+byte for byte as it was.
