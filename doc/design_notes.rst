@@ -735,8 +735,8 @@ moved to 205 to 235 us, between the clean start and the leakage start
 -----------------------------
 
 When the core bench was moved into benches/include/core_cells.inc, G and go
-came out as exactly zero while the capacitances were right. ngspice's deriv
-of an inline expression, deriv((i(esp) - i(esn))/2), returns zeros, because
-the expression carries no sweep scale. Each current is now a named vector
+came out as exactly zero while the capacitances were right. In ngspice 45,
+deriv of an inline expression, deriv((i(esp) - i(esn))/2), returned zeros,
+while deriv of a named vector holding the same expression did not. Each current is now a named vector
 first, as before, and ``make fit`` writes spice/kgf_ladder_params.spice
 byte for byte as it was.
