@@ -17,7 +17,7 @@ export HOME ?= /tmp
 # kit's models as the sign-off does.
 export SPICE_USERINIT_DIR := $(CURDIR)/benches/spiceinit
 
-.PHONY: all netlist model fit typical signoff test blocks checks crossings layout layout-plot clean
+.PHONY: all netlist model fit typical signoff test blocks checks crossings figures layout layout-plot clean
 
 all: typical
 
@@ -70,6 +70,10 @@ checks: netlist build/extracted/kgf_core.spice
 # ---- every bench once at the crossings, outside CI
 crossings: netlist
 	$(PYTHON) benches/crossings.py
+
+# ---- datasheet curves from the transistor-level runs, outside CI
+figures: netlist layout
+	$(PYTHON) design/figures.py all
 
 # ---- core layout, drawn by Magic from the kit's device generators
 # The GDS is removed first, because Magic leaves a stale one in place and
