@@ -29,7 +29,7 @@ named in the design notes.
        input. Ratio 0.25 chosen from the sweep.
      - ``make blocks`` (flat, schematic): parallel -44.1, -62.9, -48.1 dBc
        at ratios 0.13, 0.167, 0.2, series -23.7 to -23.5 dBc. The planted
-       series fault comes with the model and is listed as pending.
+       fault tests/faults/series_triode.patch (design notes, section 2.13).
    * - 2
      - critical
      - A unit Gm of 60 uS is out of reach at 15 to 20 uA a side, since
@@ -85,7 +85,11 @@ named in the design notes.
        raises the current.
      - The circuit fault that moves the model is the series wiring of
        finding 1.
-     - Not built yet, listed as pending.
+     - Two [[fault]] entries of signoff/filter.toml apply
+       tests/faults/series_triode.patch to schematic and layout. ``signoff
+       run signoff/filter.toml``: hd3 reads -38.3 dBc at tt and -23.8 dBc at
+       ss_cold, and model_hd3 -38.8 dBc with the signal core's G3 moved from
+       2.5 to -56.0 uA/V^3 (design notes, section 2.13).
    * - 10
      - major
      - A kind-analog configuration for the drawn core needs a locked limits
@@ -98,8 +102,10 @@ named in the design notes.
      - minor
      - At 0.9 of the cutoff node 2 swings about twice the input.
      - Recorded, not a row.
-     - ``make checks`` at tt: node 2 swings 1.70 times the input, output
-       HD3 -46.6 dBc at 900 kHz.
+     - ``make checks`` at tt, extracted core: node 2 swings 1.64 times the
+       input, output HD3 -51.4 dBc at 400 mVpp and 900 kHz (design notes,
+       section 2.7). ``make records`` repeats it on the model against
+       frequency (section 2.14).
    * - 12
      - minor
      - At ss_cold the source nodes sit near 0.13 V at the negative input
@@ -186,10 +192,13 @@ design notes.
      - critical
      - The series-wiring fault cannot reach the extracted core through a
        schematic-only patch.
-     - The patch will change the schematic and layout/kgf_core.tcl alike.
-       It comes with the model and is listed as pending.
-     - Not built yet. The triode row of layout/kgf_core.tcl is one block of
-       three data lines, so the patch can redraw it in series.
+     - tests/faults/series_triode.patch changes the schematic and
+       layout/kgf_core.tcl alike, with the middle node on the triode row's
+       spare track, and its build re-netlists and redraws.
+     - Both [[fault]] entries (spec:hd3, spec:model_hd3) in ``signoff run
+       signoff/filter.toml``. On a patched clone, ``signoff run
+       signoff/core.toml`` passed LVS (26 devices and 16 nets a side), so
+       both catches are by value (design notes, section 2.13).
    * - 2.5
      - major
      - The start-up fault was caught at ff_hot only, by a timing accident,
@@ -204,9 +213,13 @@ design notes.
        fit converted Gt/G to tail currents with the square law.
      - The fit takes G ~ I^0.61 from the core table, then measures Gt1 and
        Gt3 on their own cores biased by the DAC until they agree within
-       0.3%. The model bench comes with the model.
-     - ``make fit`` (two rounds, design notes, section 1). model_cutoff is
-       listed as pending.
+       0.3%. The model bench holds the 27 C code, then measures the
+       transistor cutoff and fits the model at the corner's own temperature,
+       from the core bench run through kgf_bias and kgf_trim_dac at that
+       code for the signal, t1 and t3 tails.
+     - ``make fit`` (two rounds, design notes, section 1). model_cutoff at
+       the three corners: 0.79, 0.86 and 1.03% (design notes, section
+       2.12).
    * - 2.7
      - minor
      - The input pair cannot be drawn as A B B A in one diffusion, since M1
@@ -218,8 +231,8 @@ design notes.
      - minor
      - Halving the grounded compensation to save MIM would cost about 14
        degrees of CMFB margin.
-     - No MIM was cut. The cut is work beyond the specification and comes
-       with the model.
+     - No MIM was cut. The cut is work beyond the specification and was not
+       taken up.
      - cmfb row at codes 0, 8 and 15 at every corner (68.5 degrees worst).
    * - 2.9
      - minor

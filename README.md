@@ -11,7 +11,13 @@ Each core is a Krummenacher-Joehl transconductor. Its nfet_01v8_lvt input
 pair has a tail under each source, and two nfet_01v8_lvt triode devices in
 parallel between the sources, one gated by each input, flatten Gm over the
 input range. A beta multiplier on res_high_po makes Gm track 1/R, and a
-4-bit current DAC trims the cutoff.
+4-bit current DAC trims the cutoff. The IP holds no logic (the trim code
+comes in on pins), so it has no logic bench, OpenROAD flow or logic fault.
+
+The datasheet is doc/datasheet.rst. The design notes (doc/design_notes.rst)
+keep the block benches, the records run outside CI and every design failure,
+and doc/design_review.rst keeps the review's findings with the test or run
+that covers each.
 
 ## 1. Block diagram
 
@@ -63,21 +69,24 @@ and MIM low).
 | Output common mode from 0.9 V, codes 0, 8, 15, worst of 20 mismatch samples | at most 50 mV | 17.9 mV | 24.3 mV | 26.0 mV | core extracted |
 | Differential offset, worst of 20 mismatch samples (recorded) | none | 16.7 mV | 16.4 mV | 17.0 mV | core extracted |
 | Core HD3, 400 mVpp at 100 kHz, core alone | at most -40 dBc | -64.0 dBc | -64.9 dBc | -56.7 dBc | extracted |
-| Model cutoff against transistors | at most 3 % | not built | | | |
+| Model cutoff against transistors | at most 3 % | 0.79 % | 0.86 % | 1.03 % | model, core extracted |
+| Model ladder HD3, 400 mVpp at 100 kHz (own row) | at most -45 dBc (tt) | -62.5 dBc | | | model |
 
-The drawn core passes DRC and LVS, and both planted faults of this stage are
-caught: the start-up device's drain cut fails the start-up row at every
-corner, and a triode gate drawn to the wrong input fails core LVS. The six
-corner crossings, the trim window and the design failures are recorded in
-doc/design_notes.rst. Rows not met yet, and parts not built yet, are listed
-in signoff/pending, which CI prints.
+Both configurations sign SIGNOFF PASS. The drawn core passes DRC and LVS,
+and the four planted faults are caught: the start-up device's drain cut
+fails the start-up row at every corner, the triode devices wired in series
+(schematic and layout alike) fail hd3 and the model's model_hd3, and a
+triode gate drawn to the wrong input fails core LVS. The model rows come
+from the Verilog-A core model (model/kgf_gm.va) fitted at each corner from
+the core bench on the extracted core. Parts not built yet are listed in
+signoff/pending, which CI prints.
 
 ## 4. Build and test
 
 The project needs ngspice, xschem, Magic (with Netgen and KLayout, which
-signoff runs for DRC and LVS), the SKY130 PDK under `PDK_ROOT`, Python 3
-with numpy, scipy and pytest, and `signoff`, the sign-off command of this
-project's flow. Only a run whose last line is `SIGNOFF PASS` is signed off.
+signoff runs for DRC and LVS), OpenVAF, the SKY130 PDK under `PDK_ROOT`,
+Python 3 with numpy, scipy and pytest (matplotlib for the plots), and
+`signoff`, the sign-off command of this project's flow. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 | Command | Does |
@@ -86,10 +95,13 @@ project's flow. Only a run whose last line is `SIGNOFF PASS` is signed off.
 | `make test` | netlists the schematics, draws the core, runs pytest and `signoff run` on each configuration in signoff/, prints signoff/pending |
 | `make` | netlists and draws everything and runs the main benches at tt, printing the results table |
 | `make layout` | draws kgf_core with Magic into build/layout/ (`make layout-plot` redraws doc/figures/kgf_core_layout.png) |
+| `make model` | compiles the Verilog-A core model with OpenVAF into build/model/ |
 | `make fit` | extracts the drawn core, runs the core bench at tt and the ladder fit, which rewrites spice/kgf_ladder_params.spice |
 | `make blocks` | core block benches (triode ratio and wiring, tail current sweep, ss_cold headroom) and bias and DAC benches; needs matplotlib |
 | `make checks` | node swing at 900 kHz and a common-mode step on the extracted core, outside CI |
 | `make crossings` | every filter bench once at the six corner crossings of benches/crossings.toml, outside CI |
+| `make records` | long records on the model (THD against amplitude and frequency, 2^16-point spectra, dynamic range), outside CI |
+| `make figures` | the datasheet's response, trim, noise and spectrum curves from transistor runs, outside CI |
 
 Every own ngspice run reads benches/spiceinit/.spiceinit, the sign-off's
 set-up for the kit (`set ngbehavior=hsa`, one thread).
@@ -102,9 +114,10 @@ The build writes only under build/.
 | xschem/ | leaf schematics and symbols: kgf_transconductor, kgf_cmfb, kgf_core, kgf_bias, kgf_trim_dac |
 | layout/ | the Magic script that draws kgf_core, and its plot script |
 | spice/ | hand-written ladder and top, and the generated ladder parameters |
-| design/ | the ladder fit |
+| model/ | the Verilog-A core model |
+| design/ | the ladder fit and the datasheet's curves |
 | benches/ | sign-off benches, their includes, block benches, the crossings configuration, the ngspice set-up |
 | measure/ | cutoff, ripple, HD3, tone and supply-rejection measurements on ngspice raw files |
 | tests/ | pytest cases of the measurements, and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations of the filter and of the drawn core, and the pending list |
-| doc/ | design review, design notes and figures |
+| doc/ | datasheet, design review, design notes and figures |
