@@ -26,7 +26,7 @@ named in the design notes.
        inputs, reduce to a plain pair with scaled current, so no ratio
        flattens Gm (core HD3 near -26 dBc).
      - Triode devices in parallel between the sources, one gated by each
-       input. Ratio 0.25 chosen from the sweep.
+       input. Ratio 0.167 chosen from the sweep.
      - ``make blocks`` (flat, schematic): parallel -44.1, -62.9, -48.1 dBc
        at ratios 0.13, 0.167, 0.2, series -23.7 to -23.5 dBc. The planted
        fault tests/faults/series_triode.patch (design notes, section 2.13).
