@@ -17,7 +17,7 @@ export HOME ?= /tmp
 # kit's models as the sign-off does.
 export SPICE_USERINIT_DIR := $(CURDIR)/benches/spiceinit
 
-.PHONY: all netlist model fit typical signoff test blocks checks crossings figures layout layout-plot clean
+.PHONY: all netlist model fit typical signoff test blocks checks crossings records figures layout layout-plot clean
 
 all: typical
 
@@ -70,6 +70,10 @@ checks: netlist build/extracted/kgf_core.spice
 # ---- every bench once at the crossings, outside CI
 crossings: netlist
 	$(PYTHON) benches/crossings.py
+
+# ---- long records on the model and the transistors, outside CI
+records: netlist layout model
+	$(PYTHON) benches/records.py all
 
 # ---- datasheet curves from the transistor-level runs, outside CI
 figures: netlist layout

@@ -594,6 +594,179 @@ clean) and model_hd3_dbc = -38.8 dBc, which fails the model_hd3 row. Both
 [[fault]] entries of signoff/filter.toml use the patch, built by ``make
 netlist layout``.
 
+2.14 Long records on the model
+------------------------------
+
+``make records`` runs benches/records.py. At each corner it fits the model
+with ``signoff sim signoff/filter.toml model --corner CORNER`` and copies the
+fitted .model cards, the corner header and the model ladder into
+build/records/CORNER/. Every record then runs on those copies, and each
+table in build/records/ lists the corner and the cards it used. The cards
+are those of section 2.12 (trim code 6 at tt, 14 at ss_cold and 1 at
+ff_hot). The whole target took 381 s with two single-thread runs at a time,
+and no run failed.
+
+2.14.1 Distortion against amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model ladder is driven at 100 kHz and measured over the last three
+periods of a 50 us transient, as in the hd3 bench, with THD taken over
+harmonics 2 to 9. The transistor points are taken at tt from the hd3
+bench's deck of ``signoff sim signoff/filter.toml hd3 --corner tt`` (core
+extracted), with only the source amplitude changed, and are measured as
+that bench's post does (``measure.hd3 --f0 100e3 --periods 3``). The table
+gives HD3 and THD in dBc.
+
+.. code-block:: text
+
+   input    model HD3                 model THD   transistors, tt
+   mVpp     tt      ss_cold  ff_hot   tt          HD3      THD
+     50    -98.60   -89.55   -96.37   -98.60     -64.47   -64.18
+    100    -86.56   -77.49   -84.34   -86.56     -59.67   -59.29
+    200    -74.51   -65.40   -72.31   -74.51     -57.00   -56.21
+    300    -67.47   -58.26   -65.29   -67.47     -58.81   -56.62
+    400    -62.46   -53.12   -60.33   -62.46     -58.71   -55.60
+    600    -55.40   -45.68   -53.38   -55.40     -40.91   -40.64
+    800    -50.37   -40.07   -48.52   -50.37     -33.27   -32.41
+   1000    -46.45   -35.32   -44.81   -46.45          -        -
+   1200    -43.23   -30.89   -41.85   -43.23     -20.00   -18.81
+
+On the model, HD3 rises by 12 dB for each doubling of the input, as a cubic
+must, and THD equals HD3 within 0.05 dB. The 400 mVpp points repeat the
+model bench's model_hd3_dbc and the hd3 bench's -58.71 dBc exactly.
+
+The transistors follow another curve. Their HD3 stays between -57 and
+-60 dBc from 100 to 400 mVpp, rises by 18 dB from 400 to 600 mVpp and
+reaches -20 dBc at 1.2 Vpp. The model meets them only at 400 mVpp (3.8 dB
+low), where G3 is fitted, and reads 9 to 34 dB low at every other
+amplitude. The small-signal distortion belongs to the circuit and not to
+the integrator: the 100 mVpp run with a 2 ns maximum step reads -59.669
+dBc against -59.668 dBc at 10 ns, and the 50 and 400 mVpp runs with a 2 ns
+step and reltol 1e-5 read -64.47 and -58.71 dBc, as at the bench's
+settings.
+
+The cause lies in the core. A one-off analysis of the core bench's sweep
+at tt (cores.raw of the model run, taken at other peaks in the way
+benches/model.py takes it at 0.2 V) gives the signal core's own HD3 as
+-52.6 dBc at 0.1 V peak and a null of -67 dBc near 0.2 V peak, where the
+third- and fifth-order terms of the flattened Gm cancel. A cubic matched
+at 0.2 V peak therefore sits on the null and carries a small G3 (G3/G =
+0.045 /V^2 for the signal core). Above 0.3 V peak the core's Gm falls
+steeply, which no cubic can follow. The model was left as fitted, so its
+records hold near 400 mVpp only. A fifth-order term would be needed to
+follow the transistors below that, and no polynomial follows them above
+600 mVpp.
+
+The figure shows the model (lines, benches/records.py amplitude at each
+corner) and the transistors (points, hd3 bench deck at tt, core extracted).
+
+.. image:: figures/hd3_amplitude.png
+
+2.14.2 Distortion and node swing against frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model ladder is driven at 400 mVpp and measured over whole periods
+covering at least 30 us after 20 us of settling (benches/records.py
+frequency, tt). The peaks are the largest differential swings over those
+periods, on the ladder's input, on its nets n1p/n1n and n2p/n2n, and on its
+output.
+
+.. code-block:: text
+
+   f kHz   input mV  node 1 mV  node 2 mV  node 2/input  output mV  gain dB  HD3 dBc  THD dBc
+     10     200.0      207.0      127.0        0.64        201.5     0.05    -60.98   -60.98
+     20     200.0      206.8      127.1        0.64        201.4     0.05    -61.03   -61.03
+     50     200.0      205.6      127.8        0.64        200.9     0.03    -61.39   -61.39
+    100     200.0      201.7      130.1        0.65        199.2    -0.04    -62.46   -62.46
+    200     200.0      187.3      138.6        0.69        193.4    -0.29    -64.54   -64.54
+    400     200.0      145.3      168.1        0.84        181.4    -0.85    -66.86   -66.86
+    600     200.0      106.8      217.0        1.09        181.3    -0.86    -72.11   -72.11
+    800     200.0      116.2      294.7        1.47        197.1    -0.13    -68.26   -68.26
+    900     200.0      152.2      328.9        1.64        199.4    -0.02    -66.71   -66.71
+
+At 900 kHz node 2 swings 1.64 times the input and node 1 0.76 times, as on
+the transistors (section 2.7). The model reads HD3 -66.7 dBc there and the
+transistors -51.4 dBc. Node 2 at 329 mV peak drives cores x21 and x23 well
+beyond the 0.2 V peak at which G3 was fitted, so the model's figure at
+900 kHz is not to be relied on.
+
+2.14.3 Coherent spectrum
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model ladder's output is sampled at 10 MHz, 65536 points holding 653
+cycles (f0 = 99.640 kHz), after 100 us of settling and without a window
+(benches/records.py spectrum, tt). The transient runs with a 2 ns maximum
+step, and ngspice's linearize places the samples on the grid. A cubic
+spline through the same steps differs from them by at most -134 dBc of the
+tone. The floor is the sum of every bin except DC, the tone and harmonics 2
+to 9. The tone frequency is written with every digit, because rounding it
+to ten digits made the tone leak into its neighbouring bins at -158 dBc.
+
+.. code-block:: text
+
+   input mVpp  HD3 dBc  THD dBc  floor dBc  floor dBc/bin  largest other bin dBc
+      400      -62.45   -62.45   -175.8       -221.0          -184.2 (next to the tone)
+     1200      -43.22   -43.22   -178.7       -223.8          -184.2 (next to the tone)
+
+The tone stays in one bin, since its neighbours lie 184 dB below it. The
+floor is numerical only, because the model has no noise. The figure shows
+both spectra (model, benches/records.py spectrum, tt).
+
+.. image:: figures/model_spectrum.png
+
+2.14.4 Dynamic range against the 10-bit ADC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dynamic range is taken here as the largest differential input at 100
+kHz whose THD stays at or below -61.96 dBc, in rms, over the integrated
+input-referred noise. That limit is the ideal SQNR of a 10-bit ADC, so the
+filter's distortion stays below the ADC's own quantisation noise, and no
+ADC full scale needs to be assumed. The largest input is interpolated
+linearly in dB against log amplitude between the points of section 2.14.1.
+
+The noise comes from .noise of the transistor filter at tt, because the
+model has no noise sources. The noise bench (``signoff sim
+signoff/filter.toml noise --corner tt``) reads 100.4 uVrms over 10 kHz to
+1 MHz. A copy of its deck adds a second .noise run to 10 MHz, which gives
+111.6 uVrms at the output, or 112.2 uVrms referred to the input by the
+100 kHz gain of 0.994.
+
+.. code-block:: text
+
+   THD from      noise band     largest input    noise    range   range - 61.96
+                                mVpp   mVrms     uVrms     dB         dB
+   model         10 kHz-1 MHz   411.7  145.5     100.4    63.23      +1.27
+   model         10 kHz-10 MHz  411.7  145.5     112.2    62.26      +0.30
+   transistors   10 kHz-1 MHz    68.5   24.2     100.4    47.65     -14.31
+   transistors   10 kHz-10 MHz   68.5   24.2     112.2    46.68     -15.28
+
+On the model the range lies 1.3 dB above the ADC's 61.96 dB. On the
+transistors it lies 14.3 dB below, because their THD already exceeds
+-61.96 dBc at 100 mVpp (section 2.14.1), and this transistor figure rests
+on the 50 and 100 mVpp points only. With the 10 kHz to 1 MHz noise, the
+largest SNDR over the sweep is 59.7 dB on the model (at 400 mVpp) and 55.1
+dB on the transistors (at 300 mVpp). The filter meets its HD3 rows with
+13.7 dB to spare at tt, but its distortion between 100 and 400 mVpp lies
+above a 10-bit ADC's quantisation noise.
+
+2.15 Raw-file reader
+--------------------
+
+measure/rawfile.py reads ngspice raw files by hand. spicelib 1.6.4
+(RawRead), a kept package on the registry, was tried as a replacement on the
+520 raw files that the benches had written under build/, on AC, transient,
+DC and operating-point files in binary and ASCII, on files of several plots,
+and on the damaged files of tests/test_rawfile.py. It read every good bench
+file with the same values as measure/rawfile.py, but it never returned on a
+valid ASCII file of several plots written by ``ngspice -r``, and it raised a
+ValueError on a binary operating-point plot, where ngspice lists v(a) twice.
+On damaged files it returned short data with no error where the data held
+one point more than No. Points, dropped a second plot whose header was cut,
+ignored junk bytes after the last plot and returned no plot for an empty
+file. In each of these cases its output agrees with its own reading of the
+header, so a thin adapter cannot catch them without parsing the file again.
+The hand-written reader is therefore kept, and its 44 cases pass.
+
 3. Design failures
 ==================
 
