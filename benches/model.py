@@ -7,7 +7,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import hd3, rawfile, response  # noqa: E402
+from trim import run_deck, searched_filter  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "kgf_gm.osdi"
 LADDER = ROOT / "spice" / "kgf_ladder.spice"
@@ -34,35 +34,14 @@ SELF_CHECK = 0.01               # model cores refitted against their parameters
 # ---- ngspice ----------------------------------------------------------------
 
 def simulate(workdir, name, text, needed):
-    path = workdir / f"{name}.sp"
-    path.write_text(text)
-    log = workdir / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
-        raise SystemExit(f"model.py: ngspice failed, see {log}")
-    figures = {key: float(value) for key, value in
-               re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)}
-    missing = [key for key in needed if key not in figures]
-    if missing:
-        raise SystemExit(f"model.py: {log} lacks {', '.join(missing)}")
-    return figures
+    return run_deck(workdir, name, text, needed, prog="model.py")
 
 
 # ---- transistor filter: code at 27 C, cutoff at the corner --------------------
 
 def transistor_deck(header, netlist, workdir):
     return "\n".join([
-        "* model bench: transistor filter at the held code",
-        f".include {header}",
-        f".include {netlist}",
-        ".include benches/include/harness.inc",
-        ".include benches/include/trim_search.inc",
-        "vdd vdd 0 {vdd}",
-        "vsigp sigp 0 dc 0.9 ac 0.5",
-        "vsign sign 0 dc 0.9 ac -0.5",
+        *searched_filter("model bench: transistor filter at the held code", header, netlist),
         ".control",
         "ac dec 50 10k 5meg",
         ".include benches/include/cutoff.inc",
@@ -175,6 +154,21 @@ def model_cards(fitted):
     return lines
 
 
+def ladder_harness(source_lines):
+    """Supply, source, model ladder and ADC load, as the filter's harness."""
+    return [
+        "vdd vdd 0 {vdd}",
+        "vcm vcm 0 0.9",
+        *source_lines,
+        "rsp sigp inp 1k",
+        "rsn sign inn 1k",
+        "xladder inp inn outp outn vcm vtail vtail_t1 vtail_t3 vbias",
+        "+ cm1 cm1 cm2 cm2 cm3 cm3 vdd 0 kgf_ladder_model",
+        "xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21",
+        "xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21",
+    ]
+
+
 def model_ladder_deck(header, fitted, workdir):
     (workdir / "model_ladder.spice").write_text(
         modelled(LADDER.read_text(), "kgf_ladder", "kgf_ladder_model"))
@@ -184,16 +178,8 @@ def model_ladder_deck(header, fitted, workdir):
         f".include {header}",
         ".include spice/kgf_ladder_params.spice",
         f".include {workdir}/model_ladder.spice",
-        "vdd vdd 0 {vdd}",
-        "vcm vcm 0 0.9",
-        "vsigp sigp 0 dc 0.9 ac 0.5 sin(0.9 0.1 100k)",
-        "vsign sign 0 dc 0.9 ac -0.5 sin(0.9 -0.1 100k)",
-        "rsp sigp inp 1k",
-        "rsn sign inn 1k",
-        "xladder inp inn outp outn vcm vtail vtail_t1 vtail_t3 vbias",
-        "+ cm1 cm1 cm2 cm2 cm3 cm3 vdd 0 kgf_ladder_model",
-        "xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21",
-        "xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21",
+        *ladder_harness(["vsigp sigp 0 dc 0.9 ac 0.5 sin(0.9 0.1 100k)",
+                         "vsign sign 0 dc 0.9 ac -0.5 sin(0.9 -0.1 100k)"]),
         ".control",
         "ac dec 50 10k 5meg",
         ".include benches/include/cutoff.inc",

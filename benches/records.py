@@ -158,15 +158,7 @@ def ladder_deck(fitting, title, source_lines, control):
         f".include {folder}/header.spice",
         f".include {folder}/kgf_ladder_params.spice",
         f".include {folder}/model_ladder.spice",
-        "vdd vdd 0 {vdd}",
-        "vcm vcm 0 0.9",
-        *source_lines,
-        "rsp sigp inp 1k",
-        "rsn sign inn 1k",
-        "xladder inp inn outp outn vcm vtail vtail_t1 vtail_t3 vbias",
-        "+ cm1 cm1 cm2 cm2 cm3 cm3 vdd 0 kgf_ladder_model",
-        "xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21",
-        "xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21",
+        *model.ladder_harness(source_lines),
         ".control",
         "set num_threads=1",
         *control,
@@ -485,19 +477,23 @@ def spectrum_plot(corner, tone_hz):
 
 # ---- transistor filter at more amplitudes ----------------------------------
 
+def bench_run(name, figure, corner, folder):
+    """Run folder of one sign-off bench at one corner, and its printed figure."""
+    result = subprocess.run(["signoff", "sim", CONFIG, name, "--corner", corner],
+                            cwd=ROOT, capture_output=True, text=True)
+    (folder / f"signoff_{name}.txt").write_text(result.stdout + result.stderr)
+    found = re.search(r"runs in (\S+)", result.stdout)
+    value = re.search(rf"{figure}=([-+0-9.eE]+)", result.stdout)
+    if not (found and value):
+        raise SystemExit(f"records.py: signoff sim {name} at {corner} failed, "
+                         f"see {folder / f'signoff_{name}.txt'}")
+    return ROOT / found.group(1) / name / corner, value
+
 def transistors(corner):
     start = time.monotonic()
     folder = OUT / corner / "transistors"
     folder.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(["signoff", "sim", CONFIG, "hd3", "--corner", corner],
-                            cwd=ROOT, capture_output=True, text=True)
-    (folder / "signoff_hd3.txt").write_text(result.stdout + result.stderr)
-    found = re.search(r"runs in (\S+)", result.stdout)
-    bench = re.search(r"hd3_dbc=([-+0-9.eE]+)", result.stdout)
-    if not (found and bench):
-        raise SystemExit(f"records.py: signoff sim hd3 at {corner} failed, "
-                         f"see {folder / 'signoff_hd3.txt'}")
-    source = ROOT / found.group(1) / "hd3" / corner
+    source, bench = bench_run("hd3", "hd3_dbc", corner, folder)
     for name in ("run.sp", "cells.spice", "hd3.raw"):
         shutil.copy(source / name, folder / f"bench_{name}")
     deck = (folder / "bench_run.sp").read_text()
@@ -613,15 +609,7 @@ def dynamic_range(corner):
     start = time.monotonic()
     folder = OUT / corner / "noise"
     folder.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(["signoff", "sim", CONFIG, "noise", "--corner", corner],
-                            cwd=ROOT, capture_output=True, text=True)
-    (folder / "signoff_noise.txt").write_text(result.stdout + result.stderr)
-    found = re.search(r"runs in (\S+)", result.stdout)
-    bench = re.search(r"inoise_uvrms=([-+0-9.eE]+)", result.stdout)
-    if not (found and bench):
-        raise SystemExit(f"records.py: signoff sim noise at {corner} failed, "
-                         f"see {folder / 'signoff_noise.txt'}")
-    source = ROOT / found.group(1) / "noise" / corner
+    source, bench = bench_run("noise", "inoise_uvrms", corner, folder)
     shutil.copy(source / "cells.spice", folder / "cells.spice")
     deck = (source / "run.sp").read_text()
     text, count = re.subn(r"^print inoise_uvrms$",

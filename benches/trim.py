@@ -20,9 +20,10 @@ HELD = (("typ", 27.0), ("cold", -40.0), ("hot", 85.0))
 AGREEMENT = 1e-3                        # ngspice against Python, same crossing rule
 
 
-def deck(header, netlist, workdir):
-    lines = [
-        "* trim search of kgf_filter",
+def searched_filter(title, header, netlist):
+    """Filter in its harness at the code that the trim search picks at 27 C."""
+    return [
+        f"* {title}",
         f".include {header}",
         f".include {netlist}",
         ".include benches/include/harness.inc",
@@ -30,8 +31,11 @@ def deck(header, netlist, workdir):
         "vdd vdd 0 {vdd}",
         "vsigp sigp 0 dc 0.9 ac 0.5",
         "vsign sign 0 dc 0.9 ac -0.5",
-        ".control",
     ]
+
+
+def deck(header, netlist, workdir):
+    lines = searched_filter("trim search of kgf_filter", header, netlist) + [".control"]
     for name, temp in HELD:
         lines += [
             f"option temp={temp}",
@@ -44,23 +48,30 @@ def deck(header, netlist, workdir):
     return "\n".join(lines) + "\n"
 
 
-def simulate(workdir):
-    path = workdir / "trim.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workdir))
-    log = workdir / "trim.log"
+def run_deck(workdir, name, text, needed, prog="trim.py"):
+    """Figures that an ngspice deck prints as name = value, all of needed present."""
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    log = workdir / f"{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT,
                                 stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M):
-        raise SystemExit(f"trim.py: ngspice failed, see {log}")
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    output = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
+        raise SystemExit(f"{prog}: ngspice failed, see {log}")
+    figures = {key: float(value) for key, value in
+               re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)}
+    missing = [key for key in needed if key not in figures]
+    if missing:
+        raise SystemExit(f"{prog}: {log} lacks {', '.join(missing)}")
+    return figures
+
+
+def simulate(workdir):
     needed = [f"fc_code{code}_hz" for code in range(16)] + ["trim_code"] \
         + [f"fc_{name}_hz" for name, _ in HELD]
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise SystemExit(f"trim.py: {log} lacks {', '.join(missing)}")
-    return {name: float(figures[name]) for name in needed}
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], workdir)
+    return run_deck(workdir, "trim", text, needed)
 
 
 def main():

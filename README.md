@@ -78,8 +78,8 @@ fails the start-up row at every corner, the triode devices wired in series
 (schematic and layout alike) fail hd3 and the model's model_hd3, and a
 triode gate drawn to the wrong input fails core LVS. The model rows come
 from the Verilog-A core model (model/kgf_gm.va) fitted at each corner from
-the core bench on the extracted core. Parts not built yet are listed in
-signoff/pending, which CI prints.
+the core bench on the extracted core. signoff/pending, the list of rows
+and parts not met or not built, which CI prints, is empty.
 
 ## 4. Build and test
 
