@@ -18,7 +18,7 @@ xbias iref vdd 0 kgf_bias
 xdac iref trim0 trim1 trim2 trim3 vtail vtail_t1 vtail_t3 vbias vdd 0 kgf_trim_dac
 
 .control
-set core_raw = build/fit/core_sweep.raw
+setcs core_raw = build/fit/core_sweep.raw
 op
 let unit_ua = @m.xdac.xmntail.msky130_fd_pr__nfet_01v8[id]*1e6
 let unit_cm_ua = @m.xdac.xmncm.msky130_fd_pr__nfet_01v8[id]*1e6

@@ -913,3 +913,13 @@ deriv of an inline expression, deriv((i(esp) - i(esn))/2), returned zeros,
 while deriv of a named vector holding the same expression did not. Each current is now a named vector
 first, as before, and ``make fit`` writes spice/kgf_ladder_params.spice
 byte for byte as it was.
+
+3.15 Model bench failing in a fresh clone
+-----------------------------------------
+
+The model bench passed in the working tree and failed in a fresh clone
+under a mktemp folder, because the core bench wrote no cores.raw. The deck
+named the file through an ngspice variable set with set, which lowercases
+its value, so the write went to a folder that did not exist. The path is
+now set with setcs, which keeps its case, and the clone's run finds the
+file.

@@ -3,7 +3,7 @@
 * ============================================================================
 * Needs kgf_core, vdd, vcm and the tail lines vtail, vtail_t1, vtail_t3 and
 * vbias. The caller sets the variable core_raw to the file that receives the
-* wide differential sweep.
+* wide differential sweep, with setcs, because set lowercases the path.
 
 * ---- inputs at vcm plus and minus vd/2, AC on every core's inp
 vd vd 0 0
