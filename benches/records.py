@@ -29,6 +29,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
+from trim import run_deck  # noqa: E402
 from measure import hd3, rawfile, tones  # noqa: E402
 
 OUT = ROOT / "build" / "records"
@@ -76,40 +77,45 @@ class Fit:
 FITS = {}
 
 
+def bench_run(name, figure, corner, folder):
+    """Run folder of one sign-off bench at one corner, and the figures it printed there."""
+    result = subprocess.run(["signoff", "sim", CONFIG, name, "--corner", corner],
+                            cwd=ROOT, capture_output=True, text=True)
+    log = folder / f"signoff_{name}.txt"
+    log.write_text(result.stdout + result.stderr)
+    found = re.search(r"runs in (\S+)", result.stdout)
+    printed = [line for line in result.stdout.splitlines() if line.startswith(f"{name} {corner}:")]
+    # A figure that varied within the run prints as a range (low..high) and is skipped.
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    figures = {key: float(value) for key, value in
+               re.findall(rf"(\w+)=({number})(?=,|\s*$)", printed[0] if printed else "")}
+    if not found or figure not in figures:
+        raise SystemExit(f"records.py: signoff sim {name} at {corner} printed no {figure}, "
+                         f"see {log}")
+    return ROOT / found.group(1) / name / corner, figures
+
+
 def fit(corner):
     """Fitted model of the corner, from its own run of the model bench."""
     if corner in FITS:
         return FITS[corner]
     folder = OUT / corner
     folder.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner],
-                            cwd=ROOT, capture_output=True, text=True)
-    (folder / "signoff_model.txt").write_text(result.stdout + result.stderr)
-    found = re.search(r"runs in (\S+)", result.stdout)
-    if not found:
-        raise SystemExit(f"records.py: signoff sim model at {corner} left no run folder, "
-                         f"see {folder / 'signoff_model.txt'}")
-    source = ROOT / found.group(1) / "model" / corner
+    source, figures = bench_run("model", "trim_code", corner, folder)
     if not (source / "model_ladder.sp").is_file():
         raise SystemExit(f"records.py: no model_ladder.sp in {source}")
-    printed = [line for line in result.stdout.splitlines() if line.startswith(f"model {corner}:")]
-    line = printed[0] if printed else ""
-    figures = {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
-    if "trim_code" not in figures:
-        raise SystemExit(f"records.py: signoff sim model at {corner} printed no figures")
 
     # cards back into model.py's form
+    original = [line for line in (source / "model_ladder.sp").read_text().splitlines()
+                if line.startswith(".model kgf_gm_")]
     params = {}
-    for line in (source / "model_ladder.sp").read_text().splitlines():
+    for line in original:
         words = line.split()
-        if words and words[0] == ".model" and words[1].startswith("kgf_gm_"):
-            params[words[1][len("kgf_gm_"):]] = {
-                key: float(value) for key, value in (word.split("=") for word in words[3:])}
+        params[words[1][len("kgf_gm_"):]] = {
+            key: float(value) for key, value in (word.split("=") for word in words[3:])}
     if set(params) != set(model.ROLES.values()):
         raise SystemExit(f"records.py: {source / 'model_ladder.sp'} lacks a model card")
     cards = model.model_cards(params)
-    original = [line for line in (source / "model_ladder.sp").read_text().splitlines()
-                if line.startswith(".model")]
     if [line for line in cards if line.startswith(".model")] != original:
         raise SystemExit("records.py: model cards do not come back as written")
 
@@ -477,18 +483,6 @@ def spectrum_plot(corner, tone_hz):
 
 # ---- transistor filter at more amplitudes ----------------------------------
 
-def bench_run(name, figure, corner, folder):
-    """Run folder of one sign-off bench at one corner, and its printed figure."""
-    result = subprocess.run(["signoff", "sim", CONFIG, name, "--corner", corner],
-                            cwd=ROOT, capture_output=True, text=True)
-    (folder / f"signoff_{name}.txt").write_text(result.stdout + result.stderr)
-    found = re.search(r"runs in (\S+)", result.stdout)
-    value = re.search(rf"{figure}=([-+0-9.eE]+)", result.stdout)
-    if not (found and value):
-        raise SystemExit(f"records.py: signoff sim {name} at {corner} failed, "
-                         f"see {folder / f'signoff_{name}.txt'}")
-    return ROOT / found.group(1) / name / corner, value
-
 def transistors(corner):
     start = time.monotonic()
     folder = OUT / corner / "transistors"
@@ -515,17 +509,11 @@ def transistors(corner):
                 raise SystemExit("records.py: no single 'tran 10n 50u 0 10n' in the hd3 deck")
         place = folder / (f"{mvpp}mvpp_step2n" if step_check else f"{mvpp}mvpp")
         place.mkdir(exist_ok=True)
-        (place / "run.sp").write_text(text)
         shutil.copy(folder / "bench_cells.spice", place / "cells.spice")
 
         # The deck includes cells.spice and writes hd3.raw in its own folder, as under signoff.
-        with open(place / "run.log", "w") as handle:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=handle,
-                                    stderr=subprocess.STDOUT).returncode
-        log = (place / "run.log").read_text()
-        if status or re.search(r"^\s*Error", log, re.M):
-            raise SystemExit(f"records.py: ngspice failed, see {place / 'run.log'}")
-        return measured(place / "hd3.raw", log)
+        run_deck(place, "run", text, [], prog="records.py", cwd=place)
+        return measured(place / "hd3.raw", (place / "run.log").read_text())
 
     jobs = [("step", lambda: job(STEP_CHECK_MVPP, step_check=True))]
     jobs += [(mvpp, lambda mvpp=mvpp: job(mvpp)) for mvpp in TRANSISTOR_MVPP]
@@ -546,7 +534,7 @@ def transistors(corner):
         rows.append([mvpp, outcome["code"], outcome["hd3"], outcome["hd5"], outcome["thd"],
                      model_hd3, model_thd,
                      None if model_hd3 is None else model_hd3 - outcome["hd3"]])
-    notes.append(f"hd3 bench itself: {float(bench.group(1)):.2f} dBc at 400 mVpp, "
+    notes.append(f"hd3 bench itself: {bench['hd3_dbc']:.2f} dBc at 400 mVpp, "
                  f"from {source.relative_to(ROOT)}")
     if isinstance(check, BaseException):
         notes.append(f"step check at {STEP_CHECK_MVPP} mVpp failed: {check}")
@@ -616,15 +604,9 @@ def dynamic_range(corner):
                           lambda match: "print inoise_uvrms\n" + NOISE_EXTRA, deck, flags=re.M)
     if count != 1:
         raise SystemExit("records.py: the noise deck has no single 'print inoise_uvrms'")
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as handle:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
-    log = (folder / "run.log").read_text()
-    if status or re.search(r"^\s*Error", log, re.M):
-        raise SystemExit(f"records.py: ngspice failed, see {folder / 'run.log'}")
-    noise = {key: float(value) for key, value in
-             re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)}
+    noise = run_deck(folder, "run", text,
+                           ["inoise_uvrms", "onoise_wide_uvrms", "gain_freq_hz", "gain_100k"],
+                           prog="records.py", cwd=folder)
     if abs(noise["gain_freq_hz"] / 100e3 - 1) > 1e-6:
         raise SystemExit(f"records.py: gain point at {noise['gain_freq_hz']:g} Hz, not 100 kHz")
     wide_input = noise["onoise_wide_uvrms"] / noise["gain_100k"]
@@ -655,7 +637,7 @@ def dynamic_range(corner):
                      f"{amplitudes[best]:.0f} mVpp (THD {thd[best]:.2f} dBc)")
     notes += [
         f"noise: transistor filter, .noise of the noise bench deck, corner {corner}, "
-        f"inoise {noise['inoise_uvrms']:.1f} uVrms (bench {float(bench.group(1)):.1f}) and "
+        f"inoise {noise['inoise_uvrms']:.1f} uVrms (bench {bench['inoise_uvrms']:.1f}) and "
         f"onoise {noise['onoise_uvrms']:.1f} uVrms over 10 kHz to 1 MHz",
         f"onoise {noise['onoise_wide_uvrms']:.1f} uVrms over 10 kHz to 10 MHz, referred to the "
         f"input by the 100 kHz gain {noise['gain_100k']:.4f}",

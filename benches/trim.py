@@ -48,13 +48,20 @@ def deck(header, netlist, workdir):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(workdir, name, text, needed, prog="trim.py"):
-    """Figures that an ngspice deck prints as name = value, all of needed present."""
+def run_deck(workdir, name, text, needed, prog="trim.py", cwd=ROOT):
+    """Figures that an ngspice deck prints as name = value, all of needed present.
+
+    Decks run from the project's root unless cwd names the folder that their
+    relative includes and writes start from. Outside the sign-off, which sets
+    its own SPICE_USERINIT_DIR, the project's copy of that set-up is used.
+    """
     path = workdir / f"{name}.sp"
     path.write_text(text)
     log = workdir / f"{name}.log"
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT,
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=cwd, env=env,
                                 stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text()
     if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):

@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -22,7 +21,10 @@ from matplotlib.ticker import NullFormatter  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
 from design.ladder_fit import ideal_response  # noqa: E402
+from trim import run_deck  # noqa: E402
 from measure import rawfile, response, tones  # noqa: E402
 
 # ---- runs
@@ -31,7 +33,6 @@ WORK     = ROOT / "build" / "figures"
 CORNERS  = ("tt", "ss_cold", "ff_hot")
 RUNS     = {"trim": CORNERS, "noise": ("tt",), "hd3": ("tt",)}
 DENSITY  = WORK / "noise_density"
-SPICE_ENV = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
 EXTRACTED = "kgf_core, extracted by Magic"
 
 # ---- specification and bench settings
@@ -120,18 +121,12 @@ def run_density():
         raise SystemExit(f"figures.py: {source / 'run.sp'} has no single '{anchor.strip()}' line")
     deck = deck.replace(anchor, anchor + "setplot noise1\n"
                         "write noise_density.raw inoise_spectrum onoise_spectrum\n")
-    (DENSITY / "run.sp").write_text(deck)
 
-    log = DENSITY / "run.log"
     start = time.monotonic()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=DENSITY, env=SPICE_ENV,
-                                stdout=handle, stderr=subprocess.STDOUT)
+    run_deck(DENSITY, "run", deck, ["inoise_uvrms"], prog="figures.py", cwd=DENSITY)
     record("ngspice -b run.sp (in build/figures/noise_density)", time.monotonic() - start)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M) \
-            or not (DENSITY / "noise_density.raw").is_file():
-        raise SystemExit(f"figures.py: noise density run failed, see {log}")
+    if not (DENSITY / "noise_density.raw").is_file():
+        raise SystemExit(f"figures.py: noise density run wrote no raw file, see {DENSITY}")
 
 
 def run(benches):
