@@ -2,7 +2,7 @@
 # ============================================================================
 # core_blocks.py : block benches of one kgf_core
 # ============================================================================
-"""Usage: core_blocks.py {flat,sweep,headroom,all}. Results in build/blocks/."""
+"""Usage: core_blocks.py {flat,sweep,headroom,kink,kink_core,noise,all}. Results in build/blocks/."""
 
 import functools
 import math
@@ -11,7 +11,9 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -27,6 +29,13 @@ NOMINAL_TAIL = 22.5e-6
 INPUT_WL = 9.0                           # two 4.5/1 units a side
 TRIODE_L = 2.0
 RATIOS = (0.13, 0.1667, 0.2)            # (W/L) triode / (W/L) input
+CORNERS = ("tt", "ss_cold", "ff_hot")
+GATE = 0.9                               # vcm, the triode gate at vd = 0
+KINK_GATE_SOURCE = (0.45, 0.6, 0.7, 0.8)
+KINK_AMPLITUDES = (0.0125, 0.025, 0.05, 0.1, 0.2)
+FIT_WINDOW = (0.001, 0.020)
+FIT_DEGREE = 5
+NOISE_SPOT = 100e3
 
 # the sign-off's own ngspice set-up
 SPICE_ENV = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
@@ -62,6 +71,84 @@ def core_variant(name, triode_w, series=False):
     return path
 
 
+# ---- devices of the netlisted core
+@dataclass(frozen=True)
+class Device:
+    name: str            # instance as netlisted (XM1A)
+    path: str            # below the bench's xdut, lower case (xgm.xm1a)
+    cell: str            # subcircuit that holds it
+    nodes: tuple         # drain, gate, source, bulk in that subcircuit's own names
+    model: str           # without the sky130_fd_pr__ prefix
+    params: str
+
+    @property
+    def vector(self):
+        return f"@m.xdut.{self.path}.msky130_fd_pr__{self.model}"
+
+    def size(self, key):
+        return dict(word.split("=", 1) for word in self.params.split())[key]
+
+    def net(self, node):
+        return f"xdut.{self.path.rsplit('.', 1)[0]}.{node}"
+
+
+@functools.lru_cache(maxsize=None)
+def core_devices():
+    cells, cards = {}, None
+    for line in NETLIST.read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            cards = cells.setdefault(words[1], [])
+        elif keyword == ".ends":
+            cards = None
+        elif cards is not None and keyword.startswith("x"):
+            cards.append(line.strip())
+
+    devices = []
+
+    def walk(cell, prefix):
+        for card in cells[cell]:
+            words = card.split()
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = " ".join(word for word in words[1:] if "=" in word)
+            target, path = nodes[-1], prefix + words[0].lower()
+            if target in cells:
+                walk(target, path + ".")
+            elif target.startswith("sky130_fd_pr__"):
+                devices.append(Device(words[0], path, cell, tuple(nodes[:-1]),
+                                      target[len("sky130_fd_pr__"):], params))
+
+    walk("kgf_core", "")
+    if not devices:
+        raise SystemExit(f"core_blocks.py: no kit devices under kgf_core in {NETLIST}")
+    return devices
+
+
+def role(device):
+    drain, gate = device.nodes[:2]
+    if device.cell == "kgf_transconductor":
+        if gate in ("inp", "inn"):
+            return "input" if drain in ("outp", "outn") else "triode"
+        return {"vtail": "tail", "cmi": "load"}.get(gate, "other")
+    if device.cell == "kgf_cmfb":
+        if gate == drain:
+            return "cmfb diode"
+        if gate in ("outp", "outn"):
+            return "cmfb pair"
+        return {"vcm": "cmfb vcm", "vbias": "cmfb tail"}.get(gate, "cmfb other")
+    return "other"
+
+
+def triode_device():
+    return next(device for device in core_devices() if role(device) == "triode")
+
+
 BENCH = """core bench {name}
 .include {header}
 .include {netlist}
@@ -94,11 +181,9 @@ set num_threads=1
 """
 
 
-def run_bench(name, corner, netlist, control, tail=NOMINAL_TAIL, vd=0.0, amplitude=0.0):
+def run_deck(name, deck_text):
     deck = OUT / f"{name}.sp"
-    deck.write_text(BENCH.format(name=name, header=corner_header(corner), netlist=netlist,
-                                 tail_unit=tail / 8, vd=vd, amplitude=amplitude,
-                                 control=control.replace("{raw}", str(OUT / name))))
+    deck.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=OUT,
                             env=SPICE_ENV)
     log = OUT / f"{name}.log"
@@ -111,6 +196,12 @@ def run_bench(name, corner, netlist, control, tail=NOMINAL_TAIL, vd=0.0, amplitu
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+def run_bench(name, corner, netlist, control, tail=NOMINAL_TAIL, vd=0.0, amplitude=0.0):
+    return run_deck(name, BENCH.format(name=name, header=corner_header(corner), netlist=netlist,
+                                       tail_unit=tail / 8, vd=vd, amplitude=amplitude,
+                                       control=control.replace("{raw}", str(OUT / name))))
 
 
 # ---- flatness of Gm against the triode ratio and wiring
@@ -182,9 +273,9 @@ let ic = (i(eop) - i(eon))/2
 let gv = deriv(ic)
 let g_us = gv[10]*1e6
 print g_us
-noise v(sense) vd dec 10 90k 110k
+noise v(sense) vd lin 3 90k 110k
 setplot previous
-let input_density = mean(inoise_spectrum)^2
+let input_density = inoise_spectrum[1]^2
 print input_density
 tran 20n 40u 0 20n
 write {raw}.raw i(eop) i(eon)
@@ -212,25 +303,197 @@ write {raw}.raw i(eop) i(eon)
 
 # ---- headroom at ss_cold, -200 mV peak
 def headroom():
-    devices = {
-        "input": "xdut.xgm.xm1a", "triode": "xdut.xgm.xm3a", "tail": "xdut.xgm.xmt1",
-        "load": "xdut.xgm.xml2", "cmfb_pair": "xdut.xcm.xm1", "cmfb_tail": "xdut.xcm.xm5",
-    }
+    devices = core_devices()
     prints = []
-    for label, path in devices.items():
-        model = "pfet_01v8" if label == "load" else ("nfet_01v8_lvt" if label in ("input", "triode", "cmfb_pair") else "nfet_01v8")
-        device = f"@m.{path}.msky130_fd_pr__{model}"
-        prints.append(f"let {label}_vds = abs({device}[vds])")
-        prints.append(f"let {label}_vdsat = abs({device}[vdsat])")
-        prints.append(f"print {label}_vds {label}_vdsat")
+    for index, device in enumerate(devices):
+        prints.append(f"let vds_{index} = abs({device.vector}[vds])")
+        prints.append(f"let vdsat_{index} = abs({device.vector}[vdsat])")
+        prints.append(f"print vds_{index} vdsat_{index}")
     control = "op\nlet s1 = v(xdut.xgm.s1)\nlet s2 = v(xdut.xgm.s2)\nprint s1 s2\n" + "\n".join(prints)
     figures = run_bench("headroom_ss_cold", "ss_cold", NETLIST, control, vd=-0.2)
-    lines = ["device      Vds V   Vdsat V  margin mV   (ss_cold, vd = -0.2 V)"]
-    for label in devices:
-        vds, vdsat = figures[f"{label}_vds"], figures[f"{label}_vdsat"]
-        lines.append(f"{label:10s} {vds:7.3f}  {vdsat:7.3f}  {(vds - vdsat) * 1e3:8.0f}")
+    lines = [f"{'role':11s} {'device':10s} {'model':14s} {'Vds V':>7s}  {'Vdsat V':>7s}  {'margin mV':>9s}"
+             "   (ss_cold, vd = -0.2 V)"]
+    for index, device in enumerate(devices):
+        vds, vdsat = figures[f"vds_{index}"], figures[f"vdsat_{index}"]
+        lines.append(f"{role(device):11s} {device.path:10s} {device.model:14s} {vds:7.3f}  {vdsat:7.3f}"
+                     f"  {(vds - vdsat) * 1e3:9.0f}")
     lines.append(f"source nodes s1 = {figures['s1']:.3f} V, s2 = {figures['s2']:.3f} V")
     report("headroom", lines)
+
+
+# ---- Gummel symmetry of one triode device
+DEVICE_BENCH = """triode device kink {name}
+.include {header}
+vg g 0 {gate}
+vc c 0 {centre}
+vx x 0 0
+ed d c x 0 0.5
+es s c x 0 -0.5
+xdev d g s 0 sky130_fd_pr__{model} {params}
+.control
+set num_threads=1
+op
+let vth = @m.xdev.msky130_fd_pr__{model}[vth]
+print vth
+dc vx -0.06 0.06 0.0005
+let drain = -i(ed)
+write {raw}.raw drain
+.endc
+.end
+"""
+
+
+def kink_fit(x, y):
+    """Slope at 0 and the jump of the second derivative across 0 (right minus left)."""
+    # Each side of 0 gets its own quintic over 1 to 20 mV, read at 0. Near
+    # weak inversion the curve bends on the scale of kT/q, and a wider window
+    # or a lower order moves kappa there by 10 to 15 %.
+    low, high = FIT_WINDOW
+    slopes, curvatures = [], []
+    for sign in (-1, 1):
+        mask = (sign * x > low - 1e-9) & (sign * x < high + 1e-9)
+        coefficients = np.polynomial.polynomial.polyfit(x[mask], y[mask], FIT_DEGREE)
+        slopes.append(coefficients[1])
+        curvatures.append(2 * coefficients[2])
+    return sum(slopes) / 2, curvatures[1] - curvatures[0]
+
+
+def sweep_curve(path):
+    plot = rawfile.read(path)[0]
+    return plot.scale().real, plot.data[plot.variables[1]].real
+
+
+@functools.lru_cache(maxsize=None)
+def triode_centre(corner):
+    """Source-node voltage of the core at vd = 0."""
+    triode = triode_device()
+    nets = [triode.net(triode.nodes[0]), triode.net(triode.nodes[2])]
+    control = "op\n" + "".join(f"let centre_{index} = v({net})\nprint centre_{index}\n"
+                                for index, net in enumerate(nets))
+    figures = run_bench(f"kink_centre_{corner}", corner, NETLIST, control)
+    return (figures["centre_0"] + figures["centre_1"]) / 2
+
+
+def kink():
+    triode = triode_device()
+    for corner in CORNERS:
+        corner_header(corner)
+    centres = {corner: triode_centre(corner) for corner in CORNERS}
+    cases = []
+    for corner in CORNERS:
+        for centre in sorted({GATE - vgs for vgs in KINK_GATE_SOURCE} | {centres[corner]}, reverse=True):
+            cases.append((corner, centre))
+
+    def one(case):
+        corner, centre = case
+        name = f"kink_{corner}_{centre * 1e3:.0f}m"
+        figures = run_deck(name, DEVICE_BENCH.format(
+            name=name, header=corner_header(corner), gate=GATE, centre=centre,
+            model=triode.model, params=triode.params, raw=OUT / name))
+        vds, current = sweep_curve(OUT / f"{name}.raw")
+        g0, jump = kink_fit(vds, current)
+        # A positive kappa is a conductance that rises away from Vds = 0,
+        # which is what the kit's model gives up to about 0.4 V of overdrive.
+        return corner, centre, figures["vth"], g0, jump / (2 * g0)
+
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(one, cases))
+    lines = [f"{triode.name} alone, {triode.model} W = {triode.size('W')} L = {triode.size('L')} "
+             f"nf = {triode.size('nf')}, gate {GATE} V, bulk 0, vds +-60 mV in 0.5 mV",
+             f"{'corner':8s} {'Vc V':>6s}  {'Vgs V':>6s}  {'Vov V':>6s}  {'g0 uS':>7s}  {'kappa 1/V':>9s}"]
+    for corner, centre, vth, g0, kappa in results:
+        mark = "  core" if centre == centres[corner] else ""
+        lines.append(f"{corner:8s} {centre:6.3f}  {GATE - centre:6.3f}  {GATE - centre - vth:6.3f}"
+                     f"  {g0 * 1e6:7.3f}  {kappa:9.3f}{mark}")
+    report("kink", lines)
+
+
+# ---- kink of the core static curve
+def kink_core():
+    control = """dc vd -0.3 0.3 0.0005
+let icore = (i(eop) - i(eon))/2
+write {raw}.raw icore
+"""
+    for corner in CORNERS:
+        corner_header(corner)
+
+    def one(corner):
+        name = f"kink_core_{corner}"
+        run_bench(name, corner, NETLIST, control)
+        vd, current = sweep_curve(OUT / f"{name}.raw")
+        g, jump = kink_fit(vd, current)
+        theta = np.linspace(0, 2 * math.pi, 1024, endpoint=False)
+        hd3 = []
+        for amplitude in KINK_AMPLITUDES:
+            spectrum = np.fft.rfft(np.interp(amplitude * np.sin(theta), vd, current))
+            hd3.append(20 * math.log10(abs(spectrum[3]) / abs(spectrum[1])))
+        return corner, g, jump / g, hd3
+
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(one, CORNERS))
+    lines = [f"{'':39s}HD3 dBc at a peak vd (mV) of",
+             f"{'corner':8s} {'G uS':>6s}  {'jump/G 1/V':>10s}  {'half 1/V':>8s}"
+             + "".join(f"  {amplitude * 1e3:6g}" for amplitude in KINK_AMPLITUDES)]
+    for corner, g, jump, hd3 in results:
+        lines.append(f"{corner:8s} {g * 1e6:6.2f}  {jump:10.3f}  {jump / 2:8.3f}"
+                     + "".join(f"  {value:6.1f}" for value in hd3))
+    report("kink_core", lines)
+
+
+# ---- noise budget of one core at tt
+def noise():
+    control = """noise v(sense) vd dec 20 10k 1meg 1
+setplot noise1
+write {raw}_density.raw all
+setplot noise2
+write {raw}_total.raw all
+"""
+    run_bench("noise_tt", "tt", NETLIST, control)
+    density = rawfile.read(OUT / "noise_tt_density.raw")[0]
+    total = rawfile.read(OUT / "noise_tt_total.raw")[0]
+    frequency = density.vector("frequency").real
+    spot = int(np.argmin(abs(frequency - NOISE_SPOT)))
+
+    # ngspice lists each device and then each of its generators below it, so
+    # only names that extend no other are taken.
+    names = [variable[len("onoise."):] for variable in density.variables if variable.startswith("onoise.")]
+    sources = [name for name in names if not any(name.startswith(other + ".") for other in names)]
+    groups = {f"m.xdut.{device.path}.msky130_fd_pr__{device.model}": role(device).split()[0]
+              for device in core_devices()}
+    order = ["input", "triode", "tail", "load", "cmfb", "other", "bias"]
+    spot_power = dict.fromkeys(order, 0.0)
+    band_power = dict.fromkeys(order, 0.0)
+    count = dict.fromkeys(order, 0)
+    for name in sources:
+        group = groups.get(name, "other" if ".xdut." in f".{name}" else "bias")
+        spot_power[group] += density.vector(f"onoise.{name}").real[spot] ** 2
+        band_power[group] += total.vector(f"onoise_total.{name}").real[0] ** 2
+        count[group] += 1
+
+    output_spot = density.vector("onoise_spectrum").real[spot] ** 2
+    output_band = total.vector("onoise_total").real[0] ** 2
+    input_spot = density.vector("inoise_spectrum").real[spot]
+    g = math.sqrt(output_spot) / input_spot
+    factor = input_spot ** 2 * g / (4 * BOLTZMANN * 300.15)
+
+    spot_label = f"{frequency[spot] / 1e3:.0f} kHz %"
+    lines = [f"{'group':12s}  {'devices':>7s}  {spot_label:>9s}  {'band %':>7s}  {'F part':>6s}"
+             "   (share of the output noise power, band 10 kHz to 1 MHz)"]
+    for group in order:
+        if count[group] == 0:
+            continue
+        label = "bias (bench)" if group == "bias" else group
+        lines.append(f"{label:12s}  {count[group]:7d}  {spot_power[group] / output_spot * 100:9.2f}"
+                     f"  {band_power[group] / output_band * 100:7.2f}  {factor * spot_power[group] / output_spot:6.2f}")
+    closure = (sum(spot_power.values()) / output_spot, sum(band_power.values()) / output_band)
+    if max(abs(value - 1) for value in closure) > 1e-3:
+        raise SystemExit(f"core_blocks.py: noise parts add up to {closure[0]:.4f} and {closure[1]:.4f} of the total")
+    lines.append(f"sum of parts / total: {closure[0]:.4f} at "
+                 f"{frequency[spot] / 1e3:.0f} kHz, {closure[1]:.4f} over the band")
+    lines.append(f"input {input_spot * 1e9:.1f} nV/rtHz at {frequency[spot] / 1e3:.0f} kHz, "
+                 f"{total.vector('inoise_total').real[0] * 1e6:.1f} uVrms over 10 kHz to 1 MHz, "
+                 f"G = {g * 1e6:.2f} uS, F = {factor:.2f}")
+    report("noise", lines)
 
 
 def report(name, lines):
@@ -244,10 +507,15 @@ def main():
     if not NETLIST.exists():
         raise SystemExit(f"core_blocks.py: {NETLIST} missing, run `make netlist`")
     which = sys.argv[1] if len(sys.argv) > 1 else "all"
-    steps = {"flat": flat, "sweep": sweep, "headroom": headroom}
+    steps = {"flat": flat, "sweep": sweep, "headroom": headroom, "kink": kink,
+             "kink_core": kink_core, "noise": noise}
+    if which not in steps and which != "all":
+        raise SystemExit(__doc__)
     for name, step in steps.items():
         if which in (name, "all"):
+            start = monotonic()
             step()
+            print(f"{name}: {monotonic() - start:.1f} s\n")
 
 
 if __name__ == "__main__":
