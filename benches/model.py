@@ -2,7 +2,7 @@
 # ============================================================================
 # model.py : Verilog-A core model fitted and checked at one corner
 # ============================================================================
-"""Command bench of the model_cutoff and model_hd3 rows."""
+"""Command bench of the model_cutoff, model_hd3 and model_track rows."""
 
 import math
 import os
@@ -25,10 +25,14 @@ CELLS = ROOT / "benches" / "include" / "core_cells.inc"
 # Each core's role follows from the tail line it runs on.
 ROLES = {"vtail": "sig", "vtail_t1": "t1", "vtail_t3": "t3"}
 FIGURE_SUFFIX = {"sig": "", "t1": "_t1", "t3": "_t3"}
+CARD_KEYS = ("g", "gk", "g3", "g5", "go", "cin", "cout")
 
-A_PEAK = 0.2                    # V, input peak of the 400 mVpp hd3 row
-F_CHECK = 4e6                   # second point of comparison
-SELF_CHECK = 0.01               # model cores refitted against their parameters
+FIT_SPAN = 0.25                                # V, largest abs(vd) of the static fit
+TERMS = {"g": 1, "gk": 2, "g3": 3, "g5": 5}    # static terms and their order in vd
+F_TONE = 100e3
+TONES = {400: 0.1, 100: 0.025}                 # mVpp and the peak of each side, as in hd3.sp
+F_CHECK = 4e6                                  # second point of comparison
+SELF_CHECK = 0.01                              # model cores refitted against their parameters
 
 
 # ---- ngspice ----------------------------------------------------------------
@@ -37,16 +41,43 @@ def simulate(workdir, name, text, needed):
     return run_deck(workdir, name, text, needed, prog="model.py")
 
 
-# ---- transistor filter: code at 27 C, cutoff at the corner --------------------
+# ---- transistor filter: code at 27 C, cutoff and HD3 at the corner ----------
+
+def tone_sources(lines):
+    """Source lines with the 400 mVpp tone of hd3.sp added to the AC drive."""
+    sides = {"vsigp": 1, "vsign": -1}
+    result = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] in sides:
+            line = f"{line} sin(0.9 {sides[words[0]] * TONES[400]:g} {F_TONE:g})"
+        result.append(line)
+    return result
+
+
+def transients(workdir, circuit):
+    """One transient per amplitude, the tone set by alter between them."""
+    lines = ["save v(outp) v(outn)"]
+    for mvpp, peak in TONES.items():
+        lines += [
+            f"alter @vsigp[sin] = [ 0.9 {peak:g} {F_TONE:g} ]",
+            f"alter @vsign[sin] = [ 0.9 {-peak:g} {F_TONE:g} ]",
+            "tran 10n 50u 0 10n",
+            f"write {workdir}/{circuit}_tran{mvpp}.raw v(outp) v(outn)",
+        ]
+    return lines
+
 
 def transistor_deck(header, netlist, workdir):
     return "\n".join([
-        *searched_filter("model bench: transistor filter at the held code", header, netlist),
+        *tone_sources(searched_filter("model bench: transistor filter at the held code",
+                                      header, netlist)),
         ".control",
         "ac dec 50 10k 5meg",
         ".include benches/include/cutoff.inc",
         'echo "fc_transistor_hz = $&cutoff"',
         f"write {workdir}/transistor.raw v(outp) v(outn)",
+        *transients(workdir, "transistor"),
         ".endc",
         ".end",
     ]) + "\n"
@@ -85,34 +116,66 @@ def core_figures():
     return ["g_us", "gt1_us", "gt3_us"] + names
 
 
-def cubic(raw):
-    """G3 per role from the wide sweep, matching each core's third harmonic at A_PEAK."""
+def basis(vd):
+    return np.column_stack([vd * np.abs(vd) if name == "gk" else vd ** order
+                            for name, order in TERMS.items()])
+
+
+def static_fit(vd, current):
+    """g, gk, g3 and g5 by least squares over abs(vd) up to FIT_SPAN."""
+    # A small margin keeps the sweep's end points, which ngspice steps to
+    # within rounding of FIT_SPAN.
+    inside = np.abs(vd) <= FIT_SPAN + 1e-6
+    solution = np.linalg.lstsq(basis(vd[inside]), current[inside], rcond=None)[0]
+    return dict(zip(TERMS, solution))
+
+
+def static_terms(raw):
+    """Fitted coefficients of each role's static curve from the wide sweep."""
     plot = rawfile.read(raw)[0]
     sweep = plot.scale().real
-    if sweep[0] > -A_PEAK or sweep[-1] < A_PEAK:
-        raise SystemExit(f"model.py: {raw} does not sweep to {A_PEAK} V")
-    theta = np.linspace(0, math.pi, 2001)
-    drive = A_PEAK * np.cos(theta)
-    result = {}
-    for role in ROLES.values():
-        current = np.interp(drive, sweep, plot.vector(f"id_{role}").real)
-        third = 2 / math.pi * np.trapezoid(current * np.cos(3 * theta), theta)
-        result[role] = 4 * third / A_PEAK ** 3
-    return result
+    if sweep[0] > -FIT_SPAN + 1e-6 or sweep[-1] < FIT_SPAN - 1e-6:
+        raise SystemExit(f"model.py: {raw} does not sweep to {FIT_SPAN} V")
+    return {role: static_fit(sweep, plot.vector(f"id_{role}").real) for role in ROLES.values()}
 
 
-def parameters(figures, cubics):
+def parameters(figures, terms):
     gains = {"sig": figures["g_us"], "t1": figures["gt1_us"], "t3": figures["gt3_us"]}
     fitted = {}
     for role, suffix in FIGURE_SUFFIX.items():
+        # The card takes the measured small-signal G, not the fitted g. The
+        # cutoff is set by the slope at vd = 0, which the 20 mV sweep reads
+        # directly, whereas the fitted g trades against gk over the whole span
+        # and moves with the core's higher-order terms. Swapping g adds only a
+        # linear current, so the harmonics stay those of the fit.
         fitted[role] = dict(
             g=gains[role] * 1e-6,
-            g3=cubics[role],
+            gk=terms[role]["gk"],
+            g3=terms[role]["g3"],
+            g5=terms[role]["g5"],
             go=figures[f"go{suffix}_us"] * 1e-6,
             cin=figures[f"cin{suffix}_ff"] * 1e-15,
             cout=figures[f"cout{suffix}_ff"] * 1e-15,
         )
     return fitted
+
+
+def mismatch(fitted, refit):
+    """Worst difference of two parameter sets, relative to each value.
+
+    The static terms are compared by their current at FIT_SPAN against the
+    linear term's, because one of them can lie near zero.
+    """
+    worst = 0.0
+    for role, values in fitted.items():
+        for key, value in values.items():
+            if key in TERMS and key != "g":
+                scale = values["g"] / FIT_SPAN ** (TERMS[key] - 1)
+            else:
+                scale = abs(value)
+            if scale:
+                worst = max(worst, abs(refit[role][key] - value) / scale)
+    return worst
 
 
 # ---- model cores in place of kgf_core -------------------------------------------
@@ -139,8 +202,8 @@ def modelled(text, old=None, new=None):
 def model_cards(fitted):
     lines = [".control", f"pre_osdi {OSDI}", ".endc"]
     for role, values in fitted.items():
-        lines.append(f".model kgf_gm_{role} kgf_gm g={values['g']:.6e} g3={values['g3']:.6e} "
-                     f"go={values['go']:.6e} cin={values['cin']:.6e} cout={values['cout']:.6e}")
+        lines.append(f".model kgf_gm_{role} kgf_gm "
+                     + " ".join(f"{key}={values[key]:.6e}" for key in CARD_KEYS))
         # The model ignores the tail and common-mode pins, which only need a DC path.
         lines += [
             f".subckt kgf_model_{role} inp inn outp outn vcm vtail vbias cmo cmi vdd vss",
@@ -178,15 +241,14 @@ def model_ladder_deck(header, fitted, workdir):
         f".include {header}",
         ".include spice/kgf_ladder_params.spice",
         f".include {workdir}/model_ladder.spice",
-        *ladder_harness(["vsigp sigp 0 dc 0.9 ac 0.5 sin(0.9 0.1 100k)",
-                         "vsign sign 0 dc 0.9 ac -0.5 sin(0.9 -0.1 100k)"]),
+        *ladder_harness(tone_sources(["vsigp sigp 0 dc 0.9 ac 0.5",
+                                      "vsign sign 0 dc 0.9 ac -0.5"])),
         ".control",
         "ac dec 50 10k 5meg",
         ".include benches/include/cutoff.inc",
         'echo "fc_model_hz = $&cutoff"',
         f"write {workdir}/model_ac.raw v(outp) v(outn)",
-        "tran 10n 50u 0 10n",
-        f"write {workdir}/model_hd3.raw v(outp) v(outn)",
+        *transients(workdir, "model"),
         ".endc",
         ".end",
     ]) + "\n"
@@ -216,6 +278,12 @@ def response_at(raw, freq):
     return float(np.interp(math.log(freq), np.log(scale), gain) - gain[0])
 
 
+def third_harmonic(raw):
+    figures = dict(hd3.figures([str(raw), "--plus", "v(outp)", "--minus", "v(outn)",
+                                "--f0", f"{F_TONE:g}", "--periods", "3"]))
+    return figures["hd3_dbc"]
+
+
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -229,13 +297,13 @@ def main():
                           ["trim_code", "fc_transistor_hz"])
     code = int(transistor["trim_code"])
     cores = simulate(workdir, "cores", cores_deck(header, netlist, code, workdir), core_figures())
-    fitted = parameters(cores, cubic(workdir / "cores.raw"))
+    terms = static_terms(workdir / "cores.raw")
+    fitted = parameters(cores, terms)
 
     # model cores refitted on the same bench
     check = simulate(workdir, "model_cores", self_check_deck(fitted, workdir), core_figures())
-    refit = parameters(check, cubic(workdir / "model_cores.raw"))
-    worst = max(abs(refit[role][key] / value - 1)
-                for role, values in fitted.items() for key, value in values.items() if value)
+    refit = parameters(check, static_terms(workdir / "model_cores.raw"))
+    worst = mismatch(fitted, refit)
     if worst > SELF_CHECK:
         raise SystemExit(f"model.py: model cores give their parameters back only within "
                          f"{worst:.2%}")
@@ -243,14 +311,17 @@ def main():
     # model ladder
     model = simulate(workdir, "model_ladder", model_ladder_deck(header, fitted, workdir),
                      ["fc_model_hz"])
-    model_hd3 = dict(hd3.figures([str(workdir / "model_hd3.raw"), "--plus", "v(outp)",
-                                  "--minus", "v(outn)", "--f0", "100e3", "--periods", "3"]))
+    distortion = {(circuit, mvpp): third_harmonic(workdir / f"{circuit}_tran{mvpp}.raw")
+                  for circuit in ("transistor", "model") for mvpp in TONES}
 
     # figures
     print(f"trim_code = {code}")
     for role, values in fitted.items():
         print(f"g_{role}_us = {values['g'] * 1e6:.5g}")
+        print(f"g_fit_{role}_us = {terms[role]['g'] * 1e6:.5g}")
+        print(f"gk_{role}_ua_per_v2 = {values['gk'] * 1e6:.5g}")
         print(f"g3_{role}_ua_per_v3 = {values['g3'] * 1e6:.5g}")
+        print(f"g5_{role}_ua_per_v5 = {values['g5'] * 1e6:.5g}")
         print(f"go_{role}_us = {values['go'] * 1e6:.5g}")
         print(f"cin_{role}_ff = {values['cin'] * 1e15:.5g}")
         print(f"cout_{role}_ff = {values['cout'] * 1e15:.5g}")
@@ -264,7 +335,12 @@ def main():
     print(f"gain_4meg_transistor_db = {at_check[0]:.4g}")
     print(f"gain_4meg_model_db = {at_check[1]:.4g}")
     print(f"gain_4meg_diff_db = {abs(at_check[1] - at_check[0]):.4g}")
-    print(f"model_hd3_dbc = {model_hd3['hd3_dbc']:.4g}")
+    for mvpp in TONES:
+        for circuit in ("transistor", "model"):
+            print(f"hd3_{circuit}_{mvpp}_dbc = {distortion[circuit, mvpp]:.4g}")
+    track = max(abs(distortion["model", mvpp] - distortion["transistor", mvpp]) for mvpp in TONES)
+    print(f"hd3_track_db = {track:.4g}")
+    print(f"model_hd3_dbc = {distortion['model', 400]:.4g}")
 
 
 if __name__ == "__main__":
