@@ -23,10 +23,12 @@ from scipy.optimize import least_squares
 # ---- prototype: doubly terminated 1 dB Chebyshev, edge 1 rad/s
 L1 = L3 = 2.023593
 C2 = 0.994102
-F_EDGE = 1.0e6
+# Fitted 1.2% under the edge, so that at 27 C the fast corner lands between
+# codes 1 and 2 and the slow corner on code 14 with equal room.
+F_EDGE = 0.988e6
 
 # ---- fixed parts of each node, per side
-C_GROUNDED = (12e-12, 7e-12, 5e-12)     # CMFB compensation, counted differentially
+C_GROUNDED = (8e-12, 5.5e-12, 3e-12)     # CMFB compensation, counted differentially
 
 # ---- wiring between the cores, per side
 # The eight drawn cores (29.2 um wide, inputs on the left edge, outputs and

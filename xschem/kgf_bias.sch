@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {Iref out, sunk by the DAC. Same unit
 as MP1 and MP2 for a 1:1 copy.} 640 -250 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=MN2[3:0] L=2.5 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=MN2[3:0] L=6 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l15 sig_type=std_logic lab=src}
@@ -47,23 +47,23 @@ C {devices/lab_pin.sym} 220 -100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {K = 4 copies of MN1, drawn as
 separate instances for matching} 40 -180 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN1 L=2.5 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN1 L=6 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l17 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {lvt like the core input pair. W/L=1
-puts gm/Id at 11.6 /V at tt, near the
-input pair's 11 /V, so gm ~ 1/R carries
-over to the cores.} 460 -150 0 0 0.2 0.2 {}
+T {lvt like the core input pair. L = 6
+puts them deeper in strong inversion, as
+the resized pair is, so the cutoff drifts
+6 to 7% from 27 C, not 9 to 11% as at 2.5.} 460 -150 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 200 20 0 0 {name=R1 W=1 L=72.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 20 0 0 {name=R1 W=1 L=106 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -10 0 1 {name=l21 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 200 50 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 20 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {About 24 kOhm. L sets Iref = 3.36 uA at tt,
-so the typical corner trims at code 6 and
-both process corners stay inside the range.} 240 10 0 0 0.2 0.2 {}
+T {About 34 kOhm. The ladder fit places the
+typical corner on code 6 or 7 whatever Iref,
+so L sets the current and the power only.} 240 10 0 0 0.2 0.2 {}
 
 T {Start-up} 760 -460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MS1 L=16 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -64,19 +64,19 @@ C {devices/lab_pin.sym} 1020 -270 0 1 {name=l19 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {CMFB tails follow the trim on purpose} 1060 -340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=MNTAIL L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=MNTAIL L=4 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -190 0 1 {name=l21 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 380 -160 0 0 {name=l22 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -160 0 1 {name=l24 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=MNT1 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=MNT1 L=4 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -190 0 1 {name=l25 sig_type=std_logic lab=vtail_t1}
 C {devices/lab_pin.sym} 580 -160 0 0 {name=l26 sig_type=std_logic lab=vtail_t1}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -160 0 1 {name=l28 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 -160 0 0 {name=MNT3 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -160 0 0 {name=MNT3 L=4 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -190 0 1 {name=l29 sig_type=std_logic lab=vtail_t3}
 C {devices/lab_pin.sym} 780 -160 0 0 {name=l30 sig_type=std_logic lab=vtail_t3}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l31 sig_type=std_logic lab=vss}
@@ -87,10 +87,10 @@ C {devices/lab_pin.sym} 1020 -190 0 1 {name=l33 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 980 -160 0 0 {name=l34 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -160 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {Each output diode is one tail unit (W=4 L=2),
-so a core tail of 8 units copies 8x. At tt the
-copy is 0.96 with 0.3 V on the tail and 0.87 to
-0.91 with 0.12 V.} 440 -120 0 0 0.2 0.2 {}
+T {Each output diode of a signal or termination
+line is one tail unit (W=16 L=4), so a core tail
+of 9 units copies 9x. The CMFB line keeps the
+4/2 unit of the CMFB tails.} 440 -120 0 0 0.2 0.2 {}
 
 T {Bit switches} 160 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MSWBASE L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -138,13 +138,15 @@ T {Iref diode of 8 units, so a unit carries Iref/8.
 W=2 L=6 gives 12 um2 a unit for matching, and
 the long L holds the copy while bit nodes move.} -40 260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MBASE[7:0] L=6 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MBASE[6:0] L=6 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l61 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l62 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {Base of N0 units. N0 is the array size
-(N0 = 8, x = 1/8). Edit the range to change it.
+(N0 = 7, x = 1/8). Edit the range to change it.
+N0 = 7 widens fc(14)/fc(1) to 1.70 for a core
+whose G goes as I^0.55.
 Note that every code's current scales with N0 + k.} 160 320 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MBIT0 L=6 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
