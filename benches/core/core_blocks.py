@@ -2,7 +2,7 @@
 # ============================================================================
 # core_blocks.py : block benches of one kgf_core
 # ============================================================================
-"""Usage: core_blocks.py {flat,sweep,headroom,kink,kink_core,noise,all}. Results in build/blocks/."""
+"""Usage: core_blocks.py {flat,sweep,headroom,overdrive,kink,kink_core,noise,all}. Results in build/blocks/."""
 
 import functools
 import math
@@ -25,10 +25,8 @@ from measure import rawfile, tones  # noqa: E402
 OUT = ROOT / "build" / "blocks"
 NETLIST = ROOT / "build" / "netlist" / "kgf_core.spice"
 BOLTZMANN = 1.380649e-23
-NOMINAL_TAIL = 22.5e-6
-INPUT_WL = 9.0                           # two 4.5/1 units a side
-TRIODE_L = 2.0
-RATIOS = (0.13, 0.1667, 0.2)            # (W/L) triode / (W/L) input
+NOMINAL_TAIL = 27e-6                     # nine units of 3 uA a side
+RATIOS = (0.12, 0.135, 0.15)             # (W/L) triode / (W/L) input
 CORNERS = ("tt", "ss_cold", "ff_hot")
 GATE = 0.9                               # vcm, the triode gate at vd = 0
 KINK_GATE_SOURCE = (0.45, 0.6, 0.7, 0.8)
@@ -153,14 +151,17 @@ BENCH = """core bench {name}
 .include {header}
 .include {netlist}
 .subckt tail_unit d g s
-x1 d g s s sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+x1 d g s s sky130_fd_pr__nfet_01v8 {tail_size}
+.ends
+.subckt cmfb_unit d g s
+x1 d g s s sky130_fd_pr__nfet_01v8 {cmfb_size}
 .ends
 vdd vdd 0 {{vdd}}
 vcm vcm 0 0.9
 itail vdd vtail {tail_unit}
 xdiode vtail vtail 0 tail_unit
 ibias vdd vbias {tail_unit}
-xdiodeb vbias vbias 0 tail_unit
+xdiodeb vbias vbias 0 cmfb_unit
 vd vd 0 {vd} ac 1 sin({vd} {amplitude} 100k)
 ein inp vcm vd 0 0.5
 ein2 inn vcm vd 0 -0.5
@@ -198,9 +199,29 @@ def run_deck(name, deck_text):
     return figures
 
 
+def unit_size(device):
+    """One finger of a netlisted device, as the DAC's diode for that line is drawn."""
+    width = float(device.size("W")) / int(device.size("nf"))
+    return f"W={width:g} L={device.size('L')} nf=1"
+
+
+def tail_fingers():
+    return int(next(device for device in core_devices() if role(device) == "tail").size("nf"))
+
+
+def input_wl():
+    """(W/L) of the input devices on one side."""
+    return sum(float(device.size("W")) / float(device.size("L")) for device in core_devices()
+               if role(device) == "input" and device.nodes[1] == "inp")
+
+
 def run_bench(name, corner, netlist, control, tail=NOMINAL_TAIL, vd=0.0, amplitude=0.0):
+    devices = core_devices()
+    tail_size = unit_size(next(device for device in devices if role(device) == "tail"))
+    cmfb_size = unit_size(next(device for device in devices if role(device) == "cmfb tail"))
     return run_deck(name, BENCH.format(name=name, header=corner_header(corner), netlist=netlist,
-                                       tail_unit=tail / 8, vd=vd, amplitude=amplitude,
+                                       tail_size=tail_size, cmfb_size=cmfb_size,
+                                       tail_unit=tail / tail_fingers(), vd=vd, amplitude=amplitude,
                                        control=control.replace("{raw}", str(OUT / name))))
 
 
@@ -215,7 +236,8 @@ write {raw}.raw icore
     def one(case):
         wiring, ratio = case
         name = f"flat_{wiring}_{ratio:g}"
-        netlist = core_variant(name, ratio * INPUT_WL * TRIODE_L, wiring == "series")
+        netlist = core_variant(name, ratio * input_wl() * float(triode_device().size("L")),
+                               wiring == "series")
         run_bench(name, "tt", netlist, control)
         plot = rawfile.read(OUT / f"{name}.raw")[0]
         vd = plot.vector("v(v-sweep)").real if "v(v-sweep)" in plot.data else plot.data[plot.variables[0]].real
@@ -280,7 +302,7 @@ print input_density
 tran 20n 40u 0 20n
 write {raw}.raw i(eop) i(eon)
 """
-    currents = (13e-6, 18e-6, 22.5e-6, 28e-6, 36e-6)
+    currents = (18e-6, 22.5e-6, 27e-6, 31.5e-6, 36e-6)
 
     def one(tail):
         name = f"sweep_{tail * 1e6:g}u"
@@ -496,6 +518,70 @@ write {raw}_total.raw all
     report("noise", lines)
 
 
+# ---- overdrive of the pair and triode devices at one tail current
+# Narrower input devices at the same tail current raise the overdrive that
+# the triode devices share. The triode width follows, so the ratio holds.
+def overdrive():
+    widths = (2.5, 3.0, 3.5, 4.5)
+    devices = core_devices()
+    pair = next(device for device in devices if role(device) == "input")
+    triode = triode_device()
+    base = float(pair.size("W"))
+    ratio_width = float(triode.size("W")) / base
+
+    def variant(width):
+        text = NETLIST.read_text()
+        text, pairs = re.subn(r"^(XM[12][AB] out[np] in[pn] s[12] vss sky130_fd_pr__nfet_01v8_lvt L=\S+ )W=\S+",
+                              lambda m: f"{m.group(1)}W={width:g}", text, flags=re.M)
+        text, triodes = re.subn(r"^(XM[34][AB] s[12] in[pn] s[12] vss sky130_fd_pr__nfet_01v8_lvt L=\S+ )W=\S+",
+                                lambda m: f"{m.group(1)}W={width * ratio_width:.4g}", text, flags=re.M)
+        if (pairs, triodes) != (4, 4):
+            raise SystemExit("core_blocks.py: input or triode fingers not found in the core netlist")
+        path = OUT / f"core_overdrive_{width:g}.spice"
+        path.write_text(text)
+        return path
+
+    static = """op
+let vov = @m.xdut.xgm.xm1a.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xgm.xm1a.msky130_fd_pr__nfet_01v8_lvt[vth]
+let core_uw = -i(vdd)*v(vdd)*1e6
+print vov core_uw
+noise v(sense) vd lin 3 90k 110k
+setplot previous
+let input_density = inoise_spectrum[1]^2
+print input_density
+dc vd -0.3 0.3 0.0005
+let icore = (i(eop) - i(eon))/2
+write {raw}.raw icore
+"""
+    tail = f"let tail_margin = (@m.xdut.xgm.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xmt1.msky130_fd_pr__nfet_01v8[vdsat])*1000"
+
+    def one(width):
+        netlist = variant(width)
+        name = f"overdrive_{width:g}"
+        figures = run_bench(name, "tt", netlist, static)
+        plot = rawfile.read(OUT / f"{name}.raw")[0]
+        vd, current = plot.scale().real, plot.vector("icore").real
+        middle = int(np.argmin(abs(vd)))
+        g = (current[middle + 1] - current[middle - 1]) / (vd[middle + 1] - vd[middle - 1])
+        theta = np.linspace(0, 2 * math.pi, 1024, endpoint=False)
+        worst = max(20 * math.log10(abs(spectrum[3]) / abs(spectrum[1]))
+                    for spectrum in (np.fft.rfft(np.interp(peak * np.sin(theta), vd, current))
+                                     for peak in (0.025, 0.05, 0.1, 0.2)))
+        factor = figures["input_density"] * g / (4 * BOLTZMANN * 300.15)
+        margin = run_bench(f"{name}_ss_cold", "ss_cold", netlist, f"op\n{tail}\nprint tail_margin", vd=-0.2)
+        return width, figures["vov"], g, worst, factor, figures["core_uw"], margin["tail_margin"]
+
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(one, widths))
+    lines = [f"input W um  Vov V   G uS   worst HD3 dBc  F      core uW  tail margin mV"
+             f"   (tt, tail {NOMINAL_TAIL * 1e6:g} uA, ratio held; HD3 of the static curve at 25 to 200 mV peak;"
+             " margin at ss_cold, vd = -0.2 V)"]
+    for width, vov, g, worst, factor, power, margin in results:
+        mark = "  as drawn" if abs(width - base) < 1e-9 else ""
+        lines.append(f"{width:10.2f}  {vov:6.3f}  {g * 1e6:6.2f}  {worst:13.1f}  {factor:5.2f}  {power:7.1f}  {margin:14.0f}{mark}")
+    report("overdrive", lines)
+
+
 def report(name, lines):
     text = "\n".join(lines) + "\n"
     (OUT / f"{name}.txt").write_text(text)
@@ -507,7 +593,7 @@ def main():
     if not NETLIST.exists():
         raise SystemExit(f"core_blocks.py: {NETLIST} missing, run `make netlist`")
     which = sys.argv[1] if len(sys.argv) > 1 else "all"
-    steps = {"flat": flat, "sweep": sweep, "headroom": headroom, "kink": kink,
+    steps = {"flat": flat, "sweep": sweep, "headroom": headroom, "overdrive": overdrive, "kink": kink,
              "kink_core": kink_core, "noise": noise}
     if which not in steps and which != "all":
         raise SystemExit(__doc__)
