@@ -229,7 +229,7 @@ def main():
     parser.add_argument("--core", default="build/netlist/kgf_core.spice",
                         help="netlist of kgf_core, schematic or extracted")
     parser.add_argument("-o", "--output", default="spice/kgf_ladder_params.spice")
-    parser.add_argument("--exponent", type=float, default=0.61,
+    parser.add_argument("--exponent", type=float, default=0.55,
                         help="G against tail current, G ~ I^exponent, for the first guess")
     args = parser.parse_args()
 

@@ -24,22 +24,24 @@ on the schematic at tt and checked at ss_cold and ff_hot.
      - Reason
    * - Input pair
      - nfet_01v8_lvt
-     - 2 x 4.5/1 a side
-     - Vov near 0.13 V at 22.5 uA, two units for a common-centroid layout
+     - 2 x 3.5/1 a side
+     - Vov near 0.15 V at 27 uA, which the triode devices share, two units
+       for a common-centroid layout
    * - Triode devices
      - nfet_01v8_lvt
-     - 2 x 1.5/2, one device per input
-     - ratio 0.167 to the input pair flattens Gm (section 2.1), 1.5 um
-       fingers hold the corner spread down (section 3.9)
+     - 2 x 1.89/4, one device per input
+     - ratio 0.135 to the input pair for the lowest worst filter HD3 over
+       amplitude, L = 4 halves the kit model's kink (section 2.16)
    * - Tails
      - nfet_01v8
-     - 32/2, 8 fingers
-     - fingers equal to the DAC's 4/2 unit, Vdsat near 90 mV at ss_cold
+     - 144/4, 9 fingers
+     - fingers equal to the DAC's 16/4 unit, L = 4 quarters their flicker
+       noise, 68 mV over Vdsat at ss_cold
    * - Loads
-     - pfet_01v8
-     - 27/0.75, 9 fingers
-     - fingers equal to the CMFB diode, short L keeps the cmi pole high,
-       nine fingers centre the output common mode (section 3.10)
+     - pfet_01v8_lvt
+     - 13.5/1, 9 fingers
+     - Vsdsat near 0.21 V, L = 1 between the cmi pole and the loads' flicker
+       noise and go (section 3.16)
    * - CMFB pairs
      - nfet_01v8_lvt
      - 1/2
@@ -47,11 +49,11 @@ on the schematic at tt and checked at ss_cold and ff_hot.
    * - CMFB tails
      - nfet_01v8
      - 4/2
-     - one tail unit on vbias, so the CMFB current follows the trim code
+     - one CMFB unit on vbias, so the CMFB current follows the trim code
    * - CMFB diode
-     - pfet_01v8
-     - 3/0.75
-     - one load finger
+     - pfet_01v8_lvt
+     - 1.3/1
+     - ratio 10.4 to each load centres the output common mode (section 3.20)
 
 The ladder fit (``make fit``) runs the core bench benches/core_fit.sp at tt
 on the extracted core, with kgf_bias and kgf_trim_dac at the typical code 6.
