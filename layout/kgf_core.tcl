@@ -10,16 +10,16 @@ set out build/layout
 # Sizes, as in the schematics
 # ============================================================================
 
-# name     model          gate     W    L    contact
+# name     model          gate     W     L    contact
 set sizes {
-    load   pfet_01v8      pfet     3    0.75 bottom
-    diode  pfet_01v8      pfet     3    0.75 bottom
-    input  nfet_01v8_lvt  nfetlvt  4.5  1    bottom
-    triode nfet_01v8_lvt  nfetlvt  1.5  2    top
-    tail   nfet_01v8      nfet     4    2    top
-    senseA nfet_01v8_lvt  nfetlvt  1    2    top
-    senseB nfet_01v8_lvt  nfetlvt  1    2    bottom
-    sink   nfet_01v8      nfet     4    2    top
+    load   pfet_01v8_lvt  pfetlvt  1.5   1    bottom
+    diode  pfet_01v8_lvt  pfetlvt  1.3   1    bottom
+    input  nfet_01v8_lvt  nfetlvt  3.5   1    bottom
+    triode nfet_01v8_lvt  nfetlvt  1.89  4    top
+    tail   nfet_01v8      nfet     16    4    top
+    senseA nfet_01v8_lvt  nfetlvt  1     2    top
+    senseB nfet_01v8_lvt  nfetlvt  1     2    bottom
+    sink   nfet_01v8      nfet     4     2    top
 }
 set loadFingers 9
 
@@ -75,27 +75,29 @@ proc column {net x args} {
     }
 }
 
+# diffusion, li and m1 over one box, contacts along its long axis
+proc tap {diff contact x1 y1 x2 y2} {
+    foreach layer [list $diff li m1] {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        lassign [list [expr {$x1 + 0.3}] $yc [expr {$x2 - 0.3}] $yc] a b c d
+    } else {
+        lassign [list $xc [expr {$y1 + 0.3}] $xc [expr {$y2 - 0.3}]] a b c d
+    }
+    foreach layer [list $contact mcon] {
+        rect $layer [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+}
+
 proc ring {diff contact x1 y1 x2 y2} {
     set w 0.8
-    set h [expr {$w / 2.0}]
-    foreach {a b c d} [list \
-        $x1 $y1 $x2 [expr {$y1 + $w}] \
-        $x1 [expr {$y2 - $w}] $x2 $y2 \
-        $x1 $y1 [expr {$x1 + $w}] $y2 \
-        [expr {$x2 - $w}] $y1 $x2 $y2] {
-        rect $diff $a $b $c $d
-        rect li $a $b $c $d
-        rect m1 $a $b $c $d
-    }
-    foreach {a b c d} [list \
-        [expr {$x1 + 0.3}] [expr {$y1 + $h}] [expr {$x2 - 0.3}] [expr {$y1 + $h}] \
-        [expr {$x1 + 0.3}] [expr {$y2 - $h}] [expr {$x2 - 0.3}] [expr {$y2 - $h}] \
-        [expr {$x1 + $h}] [expr {$y1 + $w + 0.3}] [expr {$x1 + $h}] [expr {$y2 - $w - 0.3}] \
-        [expr {$x2 - $h}] [expr {$y1 + $w + 0.3}] [expr {$x2 - $h}] [expr {$y2 - $w - 0.3}]] {
-        foreach layer [list $contact mcon] {
-            rect $layer [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        }
-    }
+    tap $diff $contact $x1 $y1 $x2 [expr {$y1 + $w}]
+    tap $diff $contact $x1 [expr {$y2 - $w}] $x2 $y2
+    tap $diff $contact $x1 [expr {$y1 + $w}] [expr {$x1 + $w}] [expr {$y2 - $w}]
+    tap $diff $contact [expr {$x2 - $w}] [expr {$y1 + $w}] $x2 [expr {$y2 - $w}]
 }
 
 proc pin {name layer x y} {
@@ -122,7 +124,7 @@ foreach {name model gate w l side} $sizes {
     units microns
     lassign [select bbox] x1 y1 x2 y2
     units internal
-    set stub [expr {$w / 2.0 + ($gate eq "pfet" ? 0.32 : 0.275)}]
+    set stub [expr {$w / 2.0 + ([string match pfet* $gate] ? 0.32 : 0.275)}]
     dict set devices $name [dict create cell $cell w [expr {double($w)}] l $l side $side \
         pitch [expr {$l + 0.29}] offset [expr {($y1 + $y2) / 2.0}] stub $stub]
 }
@@ -216,11 +218,12 @@ set outpA   [expr {$vcmA + 0.6}]
 set ySink   [expr {($tail1 + $tail2) / 2}]
 set vbias   [expr {$ySink + [size sink stub]}]
 
-# tail sinks, over-device tracks
+# tail sinks, over-device tracks, the p-tap bar between them
 set yTail2  [expr {$outpA + 1.1 + [size tail w] / 2}]
-set yTail1  [expr {$yTail2 + [size tail w] + 1.2}]
+set yTail1  [expr {$yTail2 + [size tail w] + 2.0}]
 set vtail2  [expr {$yTail2 + [size tail stub]}]
 set vtail1  [expr {$yTail1 + [size tail stub]}]
+set tapBar  [expr {$yTail2 + [size tail w] / 2 + 0.8}]
 
 # source channel and triode row, its lowest track left free
 set spare   [expr {$vtail1 + 0.825}]
@@ -243,10 +246,10 @@ set wellBot [expr {$ptapTop + 0.52}]
 set ntapBot [expr {$wellBot + 0.18}]
 set cmi     [expr {$ntapBot + 1.28}]
 set yLoad   [expr {$cmi + [size load stub]}]
-set cmoL    [expr {$yLoad - 0.8}]
-set outpL   [expr {$yLoad}]
-set outnL   [expr {$yLoad + 0.8}]
-set ntapTop [expr {$yLoad + [size load w] / 2 + 1.5}]
+set outpL   [expr {$yLoad - 0.4}]
+set outnL   [expr {$yLoad + 0.4}]
+set cmoL    [expr {$yLoad + [size load w] / 2 + 0.45}]
+set ntapTop [expr {$cmoL + 1.3}]
 set wellTop [expr {$ntapTop + 0.18}]
 set vssRail 0.4
 set vddRail [expr {$ntapTop - 0.4}]
@@ -256,16 +259,17 @@ set vddTap  [expr {$ntapBot + 0.4}]
 set loadPitch [size load pitch]
 set loadLeft  [expr {-($loadFingers + 0.5) * $loadPitch}]
 set diodeLeft [expr {-$loadLeft + 0.9 + [size diode pitch]}]
-set xRight    [expr {$diodeLeft + 2.5 * [size diode pitch] + 1.5}]
 
-# m3 columns and edges
+# edges set by the lower tail row, m3 columns
+set xRight [expr {6 * [size tail pitch] + 1.55}]
+set xLeft  [expr {-$xRight}]
+set xRing  [expr {$xRight - 0.4}]
 set xVdd   10.5
-set xCmo   11.85
 set xOutn  12.6
-set xOutp  13.35
+set xCmo   14.1
+set xOutp  15.6
 set xVcm   6.5
-set xTail  -12.6
-set xLeft  -13.0
+set xTail  [expr {-$xRing}]
 
 # ============================================================================
 # Loads and CMFB diode
@@ -316,15 +320,20 @@ row triode [expr {-2.5 * [size triode pitch]}] $yTriode $triodeStrips $triodeGat
 # Tail sinks
 # ============================================================================
 
-# MT1 (s1) and MT2 (s2) as pairs ABBA in the upper row and BAAB in the lower.
-set tailLeft [expr {-4.5 * [size tail pitch]}]
-set tailGates [concat vss [lrepeat 8 vtail] vss]
-row tail $tailLeft $yTail1 {vss vss s1 vss s2 vss s2 vss s1 vss vss} $tailGates \
-    [dict create vss [list [expr {$yTail1 - 1.4}] [expr {$yTail1 + 1.4}]] \
-        s2 [expr {$yTail1 - 0.5}] s1 [expr {$yTail1 + 0.5}] vtail $vtail1]
-row tail $tailLeft $yTail2 {vss vss s2 vss s1 vss s1 vss s2 vss vss} $tailGates \
-    [dict create vss [list [expr {$yTail2 - 1.4}] [expr {$yTail2 + 1.4}]] \
-        s2 [expr {$yTail2 - 0.5}] s1 [expr {$yTail2 + 0.5}] vtail $vtail2]
+# MT1 (s1) and MT2 (s2) alternate drain by drain: five fingers each in the
+# lower row, whose drains run A B A B A B, and four each in the upper row,
+# A B B A. Nine fingers a side leave one unshared drain a side, so the lower
+# row ends on s1 and s2 and its dummies load the two sources alike.
+proc tailTracks {y vtail} {
+    dict create vss [list [expr {$y - 1.4}] [expr {$y + 1.4}]] \
+        s2 [expr {$y - 0.5}] s1 [expr {$y + 0.5}] vtail $vtail
+}
+row tail [expr {-5.5 * [size tail pitch]}] $yTail2 \
+    {s1 s1 vss s2 vss s1 vss s2 vss s1 vss s2 s2} \
+    [concat s1 [lrepeat 10 vtail] s2] [tailTracks $yTail2 $vtail2]
+row tail [expr {-4.5 * [size tail pitch]}] $yTail1 \
+    {vss vss s1 vss s2 vss s2 vss s1 vss vss} \
+    [concat vss [lrepeat 8 vtail] vss] [tailTracks $yTail1 $vtail1]
 
 # ============================================================================
 # CMFB
@@ -365,7 +374,7 @@ via1 $xVdd $vddTap
 # tail sources to the ring
 foreach y [list [expr {$yTail2 - 1.4}] [expr {$yTail2 + 1.4}] \
                [expr {$yTail1 - 1.4}] [expr {$yTail1 + 1.4}]] {
-    foreach x {-12.6 12.6} {
+    foreach x [list [expr {-$xRing}] $xRing] {
         via1 $x $y
         reach vss $y $x
     }
@@ -382,15 +391,31 @@ foreach {net y x} [list inp $inp $xPinL inn $inn $xPinL cmi $cmi $xPinL \
         cmo $cmoL $xPinR vcm $vcmB $xPinR] {
     reach $net $y $x
 }
+
+# Each s2 track takes the span of the s1 track beside it, so the two sources
+# carry the same wire and cross the same columns.
+foreach {y1 y2} [list [expr {$yTail2 + 0.5}] [expr {$yTail2 - 0.5}] \
+        [expr {$yTail1 + 0.5}] [expr {$yTail1 - 0.5}] $s1T $s2T $s1I $s2I] {
+    set ends [concat [dict get $spans [list s1 $y1]] [dict get $spans [list s2 $y2]]]
+    foreach x $ends {
+        reach s1 $y1 $x
+        reach s2 $y2 $x
+    }
+}
+
 dict for {key ends} $spans {
     lassign $key net y
     lassign $ends lo hi
     rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
 }
 
-rect nwell [expr {$xLeft + 0.02}] $wellBot [expr {$xRight + 0.18}] $wellTop
-ring psd psc $xLeft 0 13.0 $ptapTop
-ring nsd nsc [expr {$xLeft + 0.2}] $ntapBot $xRight $ntapTop
+rect nwell [expr {$xLeft + 0.02}] $wellBot [expr {$xRight - 0.02}] $wellTop
+ring psd psc $xLeft 0 $xRight $ptapTop
+ring nsd nsc [expr {$xLeft + 0.2}] $ntapBot [expr {$xRight - 0.2}] $ntapTop
+
+# The ring alone leaves the middle of the tail rows more than 15 um from a
+# p-tap, which Magic's LU.2 refuses, so a bar joins its sides between them.
+tap psd psc [expr {$xLeft + 0.8}] $tapBar [expr {$xRight - 0.8}] [expr {$tapBar + 0.8}]
 
 # ============================================================================
 # Ports
