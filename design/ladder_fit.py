@@ -31,11 +31,11 @@ F_EDGE = 0.988e6
 C_GROUNDED = (8e-12, 5.5e-12, 3e-12)     # CMFB compensation, counted differentially
 
 # ---- wiring between the cores, per side
-# The eight drawn cores (29.2 um wide, inputs on the left edge, outputs and
+# The eight drawn cores (54.8 um wide, inputs on the left edge, outputs and
 # cmo on the right, cmi on the left) stand in one row ordered by node. Each
 # node is routed across its cores and on to its MIM bank, and each node's
 # common-mode net runs across the cores that share it.
-CORE_PITCH_UM = 30.0
+CORE_PITCH_UM = 56.0
 WIRE_F_PER_UM = 0.12e-15                # metal 2 to substrate and neighbours
 NODE_SPAN = (4, 3, 2)                   # core pitches each node spans
 BANK_ROUTE_UM = (100.0, 100.0, 150.0)   # on to the bank, node 3 also to the pins

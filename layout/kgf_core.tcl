@@ -15,7 +15,7 @@ set sizes {
     load   pfet_01v8_lvt  pfetlvt  1.5   1    bottom
     diode  pfet_01v8_lvt  pfetlvt  1.3   1    bottom
     input  nfet_01v8_lvt  nfetlvt  3.5   1    bottom
-    triode nfet_01v8_lvt  nfetlvt  1.89  4    top
+    triode nfet_01v8_lvt  nfetlvt  1.96  4    top
     tail   nfet_01v8      nfet     16    4    top
     senseA nfet_01v8_lvt  nfetlvt  1     2    top
     senseB nfet_01v8_lvt  nfetlvt  1     2    bottom

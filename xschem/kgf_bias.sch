@@ -57,11 +57,11 @@ puts them deeper in strong inversion, as
 the resized pair is, so the cutoff drifts
 6 to 7% from 27 C, not 9 to 11% as at 2.5.} 460 -150 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 200 20 0 0 {name=R1 W=1 L=106 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 20 0 0 {name=R1 W=1 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -10 0 1 {name=l21 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 200 50 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 20 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {About 34 kOhm. The ladder fit places the
+T {About 33 kOhm. The ladder fit places the
 typical corner on code 6 or 7 whatever Iref,
 so L sets the current and the power only.} 240 10 0 0 0.2 0.2 {}
 
