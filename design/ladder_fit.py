@@ -207,6 +207,11 @@ def write_params(path, source, figures, fitted, banks, ratios, history):
         f"C3 = {fitted['c3'] * 1e12:.3f} pF differential, "
         f"Gt1/G = {fitted['gt1'] / fitted['g']:.4f}, Gt3/G = {fitted['gt3'] / fitted['g']:.4f}",
     ]
+    # MIM area as drawn: two floating halves and two grounded plates a node
+    area = sum(2 * mim_side(bank["floating"] / 2) ** 2 + 2 * mim_side(bank["grounded"]) ** 2
+               for bank in banks)
+    lines.append(f"* MIM area {area:.0f} um2, grounded "
+                 + ", ".join(f"{bank['grounded'] * 1e12:g}" for bank in banks) + " pF a side")
     for index, (tried, measured) in enumerate(history, start=1):
         lines.append(f"* round {index}: tails {tried[0]:.4f} and {tried[1]:.4f} of the signal "
                      f"tail gave Gt1/G = {measured[0]:.4f}, Gt3/G = {measured[1]:.4f}")

@@ -247,3 +247,100 @@ design notes.
        offset recorded as the goal spec.output_offset.
      - output_cm row (26.0 mV worst, at ff_hot), offset 17.0 mV worst
        (design notes, section 2.8).
+
+4. Third round
+==============
+
+The landed filter was read again, with the core's static curve and one
+triode device simulated in 0.5 mV steps, and the plan beyond the
+specification (the core's margins, the bias over the supply, the whole
+filter drawn) was reviewed. The table gives each finding of that round, the
+fix taken and the test or run that covers it. Rows 3.4, 3.6, 3.8 and 3.9
+belong to the work on the bias and on the drawn filter, which follows this
+one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 32 26 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 3.1
+     - major
+     - The kit's triode devices have a conductance corner at Vds = 0, so
+       the core's Gm has a corner at vd = 0 and the filter's HD3 stayed at
+       -57 to -60 dBc from 100 to 400 mVpp.
+     - Core resized: the input pair to 2 x 3.5/1 a side at 27 uA, which
+       raises the overdrive the triode devices share, the triode devices to
+       1.96/4, and the ratio chosen at 0.14 for the lowest worst HD3 over
+       amplitude at codes 6 and 7 (design notes, section 2.16).
+     - ``make blocks`` (kink, kink_core): the core's jump of dGm/dvd falls
+       from 2 x 0.570 to 2 x 0.339 G per volt at tt. Own row hd3_sweep
+       (worst of 50 to 400 mVpp at tt, at most -62 dBc) in signoff/filter.toml.
+   * - 3.2
+     - major
+     - The core's noise factor was 16.7 against a budget of 8.
+     - The noise budget showed the tails, not the loads, as the largest
+       share, mostly flicker noise. Tails at 16/4 and lvt loads at 1.5/1
+       bring F to 11.9 at 100 kHz. F of 8 and 80 uVrms were not reached.
+     - ``make blocks`` (noise) before and after. Stretch row noise_target
+       (at most 80 uVrms at tt), listed in signoff/pending.
+   * - 3.3
+     - major
+     - The model's cubic met the transistors at 400 mVpp only.
+     - The model takes G vd + Gk vd abs(vd) + G3 vd^3 + G5 vd^5, fitted by
+       least squares to each core's static curve. Output-conductance terms
+       and a common-mode path were tried as well (design notes, section
+       2.12).
+     - Own row model_track at every corner, listed in signoff/pending after
+       three recorded attempts with its best figure.
+   * - 3.4
+     - major
+     - The bias current moves about 4% over the supply, which a part
+       trimmed once at 1.8 V sees as a cutoff shift.
+     - Left to the work on the bias (cascoded mirrors).
+     - Not yet covered. The supply spread is recorded in the crossings
+       (design notes, section 2.9).
+   * - 3.5
+     - critical
+     - Loads at a higher Vsdsat on pfet_01v8 would cut off the CMFB's
+       vcm-gated devices at ss_cold.
+     - Loads and the CMFB diode on pfet_01v8_lvt, at L = 1 rather than 0.75
+       (design notes, section 3.16). The headroom table holds every CMFB
+       device.
+     - ``make blocks`` (headroom): the vcm-gated devices keep 427 mV over
+       Vdsat at ss_cold with -200 mV in. cmfb_pm, function and hd3 at
+       ss_cold in signoff/filter.toml.
+   * - 3.6
+     - critical
+     - A flat drawn filter would leave the cmfb bench no joint to open.
+     - Left to the drawn filter (the ladder keeps its cm pins).
+     - Not yet covered.
+   * - 3.7
+     - major
+     - At a fixed G the power target allows only about 18% more tail
+       current, short of what the kink needs.
+     - The tails went from 8 to 9 units and the input devices narrowed, and
+       the triode devices were lengthened, in the plan's order.
+     - ``make blocks`` (overdrive): four overdrives with worst HD3, F, power
+       and the ss_cold tail margin (design notes, section 2.16.4).
+   * - 3.8
+     - major
+     - Faults in a drawn bias and the wake-up bench at the default gmin.
+     - Left to the work on the bias.
+     - Not yet covered.
+   * - 3.9
+     - major
+     - Drawn blocks checked only in kind models would see no DRC or LVS.
+     - The locked limits of the bias, the DAC, the ladder and the macro are
+       copied into signoff/; their configurations come with those blocks.
+     - The lock check of ``signoff run``.
+   * - 3.10
+     - minor
+     - output_offset was bounded at 0 mV and missed on every run.
+     - Bounded at 20 mV, 5% of the 400 mV differential peak, stretch.
+     - Row output_offset at every corner over 20 samples, listed in
+       signoff/pending while missed.
