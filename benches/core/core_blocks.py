@@ -26,7 +26,7 @@ OUT = ROOT / "build" / "blocks"
 NETLIST = ROOT / "build" / "netlist" / "kgf_core.spice"
 BOLTZMANN = 1.380649e-23
 NOMINAL_TAIL = 27e-6                     # nine units of 3 uA a side
-RATIOS = (0.12, 0.135, 0.15)             # (W/L) triode / (W/L) input
+RATIOS = (0.12, 0.14, 0.16)              # (W/L) triode / (W/L) input
 CORNERS = ("tt", "ss_cold", "ff_hot")
 GATE = 0.9                               # vcm, the triode gate at vd = 0
 KINK_GATE_SOURCE = (0.45, 0.6, 0.7, 0.8)
@@ -597,6 +597,11 @@ def main():
              "kink_core": kink_core, "noise": noise}
     if which not in steps and which != "all":
         raise SystemExit(__doc__)
+
+    # corner headers first, before two benches at a time race to write them
+    for corner in CORNERS:
+        corner_header(corner)
+
     for name, step in steps.items():
         if which in (name, "all"):
             start = monotonic()
