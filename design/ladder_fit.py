@@ -59,6 +59,7 @@ BENCH = ROOT / "benches" / "core_fit.sp"
 SPICE_ENV = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
 AGREEMENT = 0.003                       # Gt measured against Gt fitted
 ROUNDS = 8
+RATIO_RANGE = (0.11, 5.0)                # DAC output of 0.44 um at least
 
 # Cores driving each node (outputs) and cores reading it (inputs).
 DRIVERS = (4, 2, 2)
@@ -183,6 +184,11 @@ def terminations(fitted, exponent):
     ratios = [target ** (1 / exponent) for target in targets]
     history = []
     for _ in range(ROUNDS):
+        # A ratio far out sizes a DAC output under the kit's smallest device,
+        # which ngspice reports only as a missing model.
+        if not all(RATIO_RANGE[0] <= ratio <= RATIO_RANGE[1] for ratio in ratios):
+            raise SystemExit(f"ladder_fit.py: termination tails {ratios} of the signal tail lie "
+                             f"outside {RATIO_RANGE}; the core's go or G is out of reach of the fit")
         figures = run_core_bench(ratios)
         measured = (figures["gt1_us"] / figures["g_us"], figures["gt3_us"] / figures["g_us"])
         history.append((tuple(ratios), measured))
