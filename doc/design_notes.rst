@@ -79,23 +79,24 @@ differential value.
 ``make blocks`` sweeps I1 - I2 against the differential input (plus and minus
 0.4 V) on the schematic core at tt, for the parallel and the series wiring of
 the triode devices at three ratios of (W/L) triode to (W/L) input, with the
-triode drawn as two 2 um fingers. HD3 is taken from the static curve at
-0.2 V peak. The series form stays near -24 dBc whatever the ratio, while the
-parallel form has its optimum near 0.167, which is the chosen ratio.
+triode drawn as two 4 um fingers. HD3 is taken from the static curve at
+0.2 V peak. The series form stays near -29 dBc whatever the ratio. The
+parallel form flattens Gm at each ratio up to a different amplitude, so the
+ratio was not taken from this table but from the filter's worst HD3 over
+amplitude (section 2.16.3), which put it at 0.14.
 
 .. code-block:: text
 
    wiring    ratio  G(0) uS  HD3 dBc  Gm/Gm0 at vd = 0.1  0.2  0.3  0.4 V
-   parallel   0.13    44.79    -44.1  1.049  1.082  1.076  0.826
-   parallel   0.17    53.62    -62.9  1.029  1.009  0.902  0.520
-   parallel   0.20    60.38    -48.1  1.012  0.951  0.766  0.338
-   series     0.13    48.82    -23.7  0.839  0.364  0.071  0.059
-   series     0.17    58.07    -23.6  0.834  0.362  0.060  0.034
-   series     0.20    65.04    -23.5  0.830  0.360  0.054  0.022
+   parallel   0.12    46.62    -64.6  1.017  1.010  1.020  0.979
+   parallel   0.14    51.95    -59.0  1.011  0.988  0.966  0.873
+   parallel   0.16    56.73    -51.1  1.005  0.968  0.915  0.772
+   series     0.12    51.13    -29.1  0.909  0.620  0.209  0.084
+   series     0.14    56.36    -29.0  0.907  0.614  0.200  0.062
+   series     0.16    60.98    -28.8  0.904  0.608  0.192  0.048
 
-The same sweep with the triode as one 1.5/1 device, the first cut, had its
-optimum at 0.25. Split into two 0.75/1 fingers it stayed there (-91 dBc at
-0.25, schematic, tt), but the corner spread grew (section 3.9).
+The first cut (1.5/2 fingers, 4.5/1 pair) had its optimum at 0.167, and
+before it a single 1.5/1 device at 0.25 (section 3.9).
 
 .. image:: figures/core_flatness.png
 
@@ -109,37 +110,25 @@ at 0.2 V peak, on the schematic at tt.
 .. code-block:: text
 
    tail uA   G uS   go/G %   F      HD3 dBc
-     13.0   37.96    2.02  12.09    -62.4
-     18.0   46.69    2.10  14.67    -59.4
-     22.5   53.55    2.17  16.69    -62.8
-     28.0   61.07    2.26  18.82    -74.2
-     36.0   70.87    2.37  21.27    -66.9
+     18.0   41.40    3.69   9.43    -57.8
+     22.5   46.94    3.79  10.52    -58.4
+     27.0   51.91    3.88  11.49    -58.5
+     31.5   56.49    3.98  12.36    -58.5
+     36.0   60.79    4.07  13.14    -58.8
 
-A fit of log G against log I over the table gives G ~ I^0.613. F is about
-twice the planned budget of 8, because the tails and loads run at high gm
-for their headroom. The filter's noise still meets its row (section 2.11).
+A fit of log G against log I over the table gives G ~ I^0.55, against
+I^0.613 for the first cut, whose pair ran nearer weak inversion. go/G is
+3.9% at 27 uA, over the plan's 2%, because of the lvt loads (section 3.16).
+The ladder fit absorbs it at nodes 1 and 3 and pre-distorts for it at node
+2, and the passband gain row stays met.
 
 2.3 Headroom at ss_cold
 -----------------------
 
 The core's operating point at ss_cold with -200 mV differential input (the
-negative peak of 400 mVpp) is given below, from ``make blocks`` on the
-schematic.
-
-.. code-block:: text
-
-   device      Vds V   Vdsat V  margin mV
-   input        0.731    0.071       660
-   triode       0.100    0.079        21
-   tail         0.169    0.086        84
-   load         0.720    0.120       600
-   cmfb_pair    1.415    0.113      1302
-   cmfb_tail    0.205    0.085       120
-   source nodes s1 = 0.169 V, s2 = 0.270 V
-
-The tails keep 84 mV over Vdsat, above the planned 50 mV, because the wider
-input pair needs less gate drive. The triode device is meant to sit near
-Vdsat.
+negative peak of 400 mVpp) is given in section 2.16.5, from ``make blocks``
+on the schematic. Every device that must saturate keeps at least 50 mV over
+Vdsat. The tails keep 69 mV and the vcm-gated CMFB devices 427 mV.
 
 2.4 Bias and DAC
 ----------------
@@ -348,11 +337,13 @@ ss_cold_rclow. These cases stay recorded here, because no row applies there.
 2.10 Layout of the core
 -----------------------
 
-The core is drawn in one cell by layout/kgf_core.tcl, 29.2 um by 40.2 um,
-with its rows stacked from a vss rail at the bottom to a vdd rail at the
-top. Each row is a string of abutted single-finger kit devices. Horizontal
-metal-2 tracks run over the channels or between rows, and metal-3 columns
-join the rows. The floorplan is the following.
+The core is drawn in one cell by layout/kgf_core.tcl, 54.83 um by 63.10 um
+(3460 um2), with its rows stacked from a vss rail at the bottom to a vdd
+rail at the top. Each row is a string of abutted single-finger kit devices.
+Horizontal metal-2 tracks run over the channels or between rows, and metal-3
+columns join the rows. The tails take most of the area: their gates alone
+are 1152 um2, the price of L = 4 against their flicker noise. The floorplan
+is the following.
 
 .. list-table::
    :header-rows: 1
@@ -360,28 +351,33 @@ join the rows. The floorplan is the following.
    * - Row
      - Arrangement
    * - Loads
-     - one n-well inside an n-tap ring, ML1 and ML2 alternating drain by
-       drain, the CMFB diode as a finger of the same unit in its own island
-       of the well, dummies at both ends
+     - one n-well inside an n-tap ring, ML1 and ML2 (1.5/1) alternating
+       drain by drain with dummies at both ends, the CMFB diode (1.3/1) in
+       its own island of the well with a dummy at each end
    * - Input pair
      - M1A, M2A, M2B, M1B as four islands in common-centroid order, each
        with a dummy at both ends, inside a p-tap ring around the nfet rows
    * - Triode devices
-     - M3A, M4A, M4B, M3B in one diffusion (s1 A s2 B s1 B s2 A s1), dummies
-       at the ends, gates on the input pair's inp and inn tracks
+     - M3A, M4A, M4B, M3B (1.96/4) in one diffusion (s1 A s2 B s1 B s2 A
+       s1), dummies at the ends, gates on the input pair's inp and inn
+       tracks
    * - Tails
-     - MT1 and MT2 in two rows as drain-sharing pairs, ABBA above and BAAB
-       below, a common centroid in two dimensions
+     - nine 16/4 fingers a side in two rows, 10 fingers with drains A B A B
+       A B below and 8 with drains A B B A above, centroids 0.24 um apart
+       in x and level in y, a p-tap bar between the rows for the latch-up
+       rule
    * - CMFB
      - a cross-coupled quad (the outp and outn devices on one diagonal, the
        two vcm devices on the other), M5 and M6 sharing one source strip
 
 Every row but the diode island is mirrored about the centre line, and s1,
 s2, outp and outn each rise on a pair of metal-3 columns placed
-symmetrically about it. outn carries about 2.7 fF more wire than outp,
-because it runs on to the lower quad row, and s1 about 4.5 fF more than s2.
-Dummies share diffusion with their neighbours, so each has its gate, source
-and drain on that neighbour's net and LVS drops it as a shorted device.
+symmetrically about it. The right-hand columns run vdd, outn, cmo, outp, so
+cmo sits between the two outputs. s1 carries about 5.5 fF more than s2,
+from the triode row's extra s1 strip, and outn's column runs 7.8 um further,
+down to the lower quad row. Dummies share diffusion with their neighbours,
+so each has its gate, source and drain on that neighbour's net and LVS drops
+it as a shorted device. The lower tail row's end dummies sit on s1 and s2.
 
 The pins are placed as below, in um from the cell's lower-left corner. The
 inputs and cmi lie on the left edge, the outputs and cmo on the right, so
@@ -397,11 +393,11 @@ cores placed in a row join their nodes by straight tracks.
    * - inp, inn
      - metal 2
      - 0.33
-     - 25.68, 26.28
+     - 50.87, 51.47
    * - cmi
      - metal 2
      - 0.33
-     - 35.16
+     - 59.35
    * - vbias
      - metal 2
      - 0.33
@@ -409,14 +405,14 @@ cores placed in a row join their nodes by straight tracks.
    * - vtail
      - metal 3
      - 0.53
-     - 18.00
-   * - outn, outp, cmo
+     - 36.40
+   * - outp, outn, cmo
      - metal 2
-     - 28.85
-     - 37.78, 36.98, 36.18
+     - 54.51
+     - 60.02, 60.82, 61.62
    * - vcm
      - metal 2
-     - 28.85
+     - 54.51
      - 1.63
    * - vdd, vss
      - metal 1
@@ -424,10 +420,20 @@ cores placed in a row join their nodes by straight tracks.
      - top and bottom rails
 
 ``signoff run signoff/core.toml`` passes DRC (KLayout and Magic's full
-rules), LVS (19 devices, 11 ports) and core_hd3 in about 10 s. The planted
-layout fault draws M3's gate to inn and fails LVS. The extracted wiring adds
-24 fF on outp, 27 fF on outn, 8 fF on each input, 14 fF on cmo and 15 fF on
-cmi.
+rules), LVS (19 devices, 11 ports) and core_hd3 in about 20 s. The planted
+layout fault draws M3's gates to inn and fails LVS (7 lvt nfets against 8).
+The extracted wiring adds 27.4 fF on outp, 27.7 fF on outn, 11.3 and 11.2 fF
+on the inputs, 17.9 fF on cmo, 17.8 fF on cmi, and 61.5 and 56.1 fF on s1
+and s2. core_hd3 reads the figures below on the extracted core, with the
+schematic for comparison (triode fingers of 1.89/4, one step before the
+final 1.96/4).
+
+.. code-block:: text
+
+   corner    extracted  schematic  dBc
+   tt          -61.73     -62.53
+   ss_cold     -48.73     -48.85
+   ff_hot      -62.15     -61.46
 
 .. image:: figures/kgf_core_layout.png
 
@@ -476,37 +482,44 @@ at tt. With the extracted core and its own fit it reads 990 kHz.
 --------------------------------
 
 model/kgf_gm.va describes one core by its equations. The differential
-output current G vd + G3 vd^3 flows into outp and out of outn, a
-conductance go joins outp and outn, cin and cout load each input and output
-to ground, and a conductance gcm (100 uS) holds the output common mode at
-vcm in place of the CMFB. It is continuous-time, and ``make model`` compiles
-it with OpenVAF into build/model/kgf_gm.osdi, which every model deck loads
-with pre_osdi.
+output current G vd + Gk vd abs(vd) + G3 vd^3 + G5 vd^5 flows into outp and
+out of outn. The term in vd abs(vd) is the kink of the kit's triode devices
+(section 2.16), with a continuous slope, so Newton converges on it. G3 and
+G5 are what the flattening leaves at the chosen triode ratio. A conductance
+go joins outp and outn, cin and cout load each input and output to ground,
+and a conductance gcm (100 uS) holds the output common mode at vcm in place
+of the CMFB. It is continuous-time, and ``make model`` compiles it with
+OpenVAF into build/model/kgf_gm.osdi, which every model deck loads with
+pre_osdi.
 
 The model bench (benches/model.py, a command bench of signoff/filter.toml)
-runs at each corner in four steps:
+runs at each corner in five steps:
 
 1. The one trim search picks the code on the transistor filter at 27 C, and
    the cutoff is measured at the corner's own temperature with that code
-   held.
+   held. The same deck then runs the transistor filter at 400 and 100 mVpp,
+   100 kHz.
 2. The core bench (benches/include/core_cells.inc, also used by the ladder
    fit) runs the extracted core through kgf_bias and kgf_trim_dac at that
    code and temperature, with one core on each of the vtail, vtail_t1 and
    vtail_t3 lines. G comes from a 20 mV sweep, go from a 20 mV sweep of the
-   held outputs, cin and cout from a 1 MHz AC run. G3 is set so that the
-   cubic gives the core's own third harmonic at 0.2 V peak, the input peak
-   of the hd3 row, from a sweep of plus and minus 0.3 V.
+   held outputs, cin and cout from a 1 MHz AC run. Gk, G3 and G5 come from
+   a least-squares fit of the four terms to the static curve over abs(vd) up
+   to 0.25 V, from a sweep of plus and minus 0.3 V in 2 mV steps. The card
+   takes the measured G, because the cutoff follows the slope at vd = 0 and
+   the fitted G trades off against Gk over the span by 0.1% or less.
 3. The same core bench runs on the model cores, and the bench stops if any
-   parameter comes back more than 1% off (it comes back within 0.001%).
+   parameter comes back more than 1% off (it comes back within 0.06%).
 4. The ladder of spice/kgf_ladder.spice is rebuilt with each kgf_core
    replaced by the model core of its tail line, with the same MIM banks,
    wire loads, source and 1 pF loads, at the corner's temperature. Its
-   cutoff gives fc_diff_pct, and a 400 mVpp transient at 100 kHz gives
-   model_hd3_dbc.
+   cutoff gives fc_diff_pct (row model_cutoff), and transients at 400 and
+   100 mVpp give model_hd3_dbc (row model_hd3, at 400 mVpp) and
+   hd3_track_db, the larger difference from the transistor filter (row
+   model_track, at most 3 dB at every corner).
 
-The fitted parameters and the comparison below come from ``signoff sim
-signoff/filter.toml model --corner tt,ss_cold,ff_hot`` on the extracted
-core.
+The figures below come from ``signoff sim signoff/filter.toml model hd3_sweep
+--corner tt,ss_cold,ff_hot`` on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -520,57 +533,97 @@ core.
      - 14
      - 1
    * - G, signal / t1 / t3 (uS)
-     - 55.58 / 68.34 / 33.24
-     - 65.82 / 80.85 / 38.10
-     - 48.31 / 59.46 / 29.37
+     - 51.72 / 68.32 / 20.24
+     - 62.29 / 80.86 / 22.89
+     - 44.75 / 59.49 / 18.20
+   * - Gk, signal / t1 / t3 (uA/V^2)
+     - 9.11 / 6.45 / 7.38
+     - 8.37 / 7.01 / 12.82
+     - 9.44 / 6.76 / 8.89
    * - G3, signal / t1 / t3 (uA/V^3)
-     - 2.49 / -3.05 / -1.18
-     - -6.24 / -16.94 / -22.88
-     - 7.40 / 4.18 / 4.59
-   * - go, signal / t1 / t3 (uS)
-     - 1.219 / 1.602 / 0.658
-     - 1.409 / 1.834 / 0.746
-     - 1.067 / 1.408 / 0.587
-   * - cin, signal (fF)
-     - 50.3
-     - 51.2
-     - 49.6
-   * - cout, signal (fF)
-     - 50.6
-     - 54.4
-     - 46.9
-   * - cutoff, transistors (kHz)
-     - 990.2
-     - 1051.2
-     - 965.6
-   * - cutoff, model (kHz)
-     - 998.0
-     - 1060.2
-     - 975.5
+     - -42.8 / -28.4 / -26.2
+     - -65.8 / -55.3 / -94.4
+     - -33.2 / -22.3 / -21.9
+   * - G5, signal / t1 / t3 (uA/V^5)
+     - 114 / 34 / -352
+     - 212 / 119 / -333
+     - 65 / 28 / -189
+   * - go, signal (uS)
+     - 2.00
+     - 2.40
+     - 1.71
+   * - cin / cout, signal (fF)
+     - 91.6 / 66.2
+     - 93.2 / 68.8
+     - 90.4 / 63.6
+   * - cutoff, transistors / model (kHz)
+     - 981.8 / 995.8
+     - 1060.0 / 1074.6
+     - 953.6 / 968.3
    * - fc_diff_pct (model_cutoff, at most 3 %)
-     - 0.79
-     - 0.86
-     - 1.03
+     - 1.42
+     - 1.38
+     - 1.55
    * - gain at 4 MHz, transistors / model (dB)
-     - -41.97 / -41.80
-     - -40.49 / -40.37
-     - -42.51 / -42.32
-   * - HD3 at 400 mVpp, model (dBc)
-     - -62.5
-     - -53.1
-     - -60.3
-   * - HD3 at 400 mVpp, transistors, hd3 bench (dBc)
-     - -58.7
-     - -50.1
-     - -57.9
+     - -42.17 / -42.16
+     - -40.27 / -40.38
+     - -42.88 / -42.76
+   * - HD3 at 400 mVpp, transistors / model (dBc)
+     - -66.5 / -58.6
+     - -47.4 / -45.8
+     - -65.1 / -67.2
+   * - HD3 at 100 mVpp, transistors / model (dBc)
+     - -66.5 / -65.8
+     - -72.2 / -70.8
+     - -63.7 / -63.3
+   * - hd3_track_db (model_track, at most 3 dB)
+     - 7.93
+     - 1.62
+     - 2.03
 
-The model reads the cutoff 0.8 to 1.0% high at every corner, and the
-response at 4 MHz within 0.2 dB, which is the second point of comparison.
-The model's HD3 lies 3 to 4 dB below the transistors'. The cubic holds only
-the cores' transconductance, so distortion from elsewhere in the transistor
-filter (output conductance, CMFB, junction capacitance) is left out. Which of
-these makes up the difference was not separated. The long records in
-section 2.14 show where the cubic stops following the transistors.
+The model reads the cutoff 1.4 to 1.6% high at every corner and the
+response at 4 MHz within 0.12 dB. At 100 mVpp, where the kink's term
+dominates, its HD3 lies within 1.4 dB of the transistors' at every corner,
+against 9 to 34 dB for the earlier cubic. At 400 mVpp and tt it reads 7.9 dB
+high: the transistor filter sits there in a null between the kink's term
+and the odd terms, which the model does not reproduce. model_track is met at
+ss_cold and ff_hot and missed at tt.
+
+Three attempts at model_track are recorded. Each ran the model bench at the
+three corners; the second and third ran on copies of the repository that
+were not kept, and their patches are not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model
+     - model_track at tt / ss_cold / ff_hot (dB)
+   * - 1
+     - the four static terms above (committed)
+     - 7.93 / 1.62 / 2.03 (extracted); 4.2 / 1.25 / 0.51 on the schematic
+   * - 2
+     - plus output-conductance terms (go + gok abs(vd) + go2 vd^2) vx +
+       go3 vx^3, from a sweep of vd against vx
+     - 6.30 / 2.19 / 0.62 on the schematic, 9.9 at tt extracted
+   * - 3
+     - plus a common-mode path: the CMFB's sense, diode and capacitance on
+       the model's cmo and cmi pins, shared per node as in the ladder, the
+       output common-mode current even in vd, and G scaled by the input and
+       output common mode
+     - 10.0 / 2.30 / 0.34 (extracted)
+
+The second attempt found that the transistor filter's HD3 at 400 mVpp moves
+by 2.4 to 5.3 dB when a common-mode clamp is put on every ladder node, so
+each node's common-mode ripple at twice the tone is converted into the
+differential output. The third attempt reproduced each node's DC common
+mode and the output's ripple, but nodes 1 and 2 carried three to eight
+times less ripple than the transistors (0.65 against 2.18 mV and 0.13
+against 1.02 mV at tt). The transistor filter also carries 2f ripple on the
+shared DAC lines (0.19 mV on vtail, 0.16 mV on vtail_t1), which modulates
+every tail and which the model ladder, whose tail pins end in 1 GOhm, does
+not have. That is the lead left for a fourth attempt, not tested here. The
+row stays in signoff/pending with the first attempt's 7.9 dB.
 
 2.13 Series-wiring fault
 ------------------------
@@ -579,22 +632,19 @@ tests/faults/series_triode.patch wires the triode devices in series between
 the sources, M3 (gate inp) from s1 to a new node mid and M4 (gate inn) from
 mid to s2, in xschem/kgf_transconductor.sch and in layout/kgf_core.tcl
 alike (the triode strips become s1 s1 mid s2 mid s1 s1, with mid on the
-spare track below s2). On a patched clone, ``signoff run
-signoff/core.toml`` passed DRC and LVS (netgen: 26 devices and 16 nets a
-side, one net more than the clean core), and core_hd3 read -25.5, -21.7 and
--28.5 dBc at tt, ss_cold and ff_hot against -64.0, -64.9 and -56.7 dBc for
-the parallel form. The series devices also lower G (28.6 uS at tt and code
-15, against 55.6 uS for the clean core at code 6), so the trim search stops
-at code 15 with the cutoff at 0.49 MHz.
+spare track below s2). It was regenerated for the resized core. On a
+patched copy, core LVS and DRC passed, and core_hd3 read -30.9, -27.6 and
+-33.2 dBc at tt, ss_cold and ff_hot. The series devices also lower G, so
+the trim search stops at code 15.
 
-On the same clone, ``signoff sim signoff/filter.toml hd3 --corner
-tt,ss_cold,ff_hot`` read -38.3, -23.8 and -40.8 dBc, so the hd3 row fails by
-value at tt and ss_cold. ff_hot stays just inside -40 dBc, because the
-filter there runs far below its cutoff. ``signoff sim signoff/filter.toml
-model --corner tt`` read G3 = -56.0 uA/V^3 for the signal core (2.5 uA/V^3
-clean) and model_hd3_dbc = -38.8 dBc, which fails the model_hd3 row. Both
-[[fault]] entries of signoff/filter.toml use the patch, built by ``make
-netlist layout``.
+In ``signoff run signoff/filter.toml`` on the resized core, the entry
+series_triode_hd3 fails the hd3 row by value at tt and ss_cold (-34.4 and
+-33.9 dBc, all three at code 15; ff_hot stays at -41.9 dBc, inside -40),
+and series_triode_model fails model_hd3 at -38.8 dBc. ``make fit`` cannot run on the patched copy,
+because the fit asks the DAC for a t3 tail of 0.001 of the signal tail, and
+the fit now stops with that message rather than a missing device model. The
+fault runs use the committed ladder parameters, as signoff's fault build
+does.
 
 2.14 Long records on the model
 ------------------------------
@@ -769,6 +819,243 @@ file. In each of these cases its output agrees with its own reading of the
 header, so a thin adapter cannot catch them without parsing the file again.
 The hand-written reader is therefore kept, and its 44 cases pass.
 
+2.16 The kink and the resized core
+----------------------------------
+
+The kit's nfet_01v8_lvt is a source-referenced BSIM4 model, and its
+conductance has a corner where the device conducts through Vds = 0. The
+core's triode devices cross Vds = 0 twice a period, so the core's Gm has the
+same corner at vd = 0, and its HD3 grows as a term in vd abs(vd), about 6 dB
+for each doubling of the amplitude, where a cubic would give 12 dB. The
+kink belongs to the kit's model. A model that passes the Gummel symmetry
+test is not on this machine, so what silicon does below 400 mVpp is not
+simulated here.
+
+2.16.1 Kink bench
+~~~~~~~~~~~~~~~~~
+
+The step ``kink`` of ``make blocks`` drives one triode device at its core
+size with its gate at 0.9 V and its terminals in antiphase about a centre
+voltage, over plus and minus 60 mV in 0.5 mV steps. kappa is the jump of
+d2I/dVds2 at Vds = 0 over twice the conductance there, each side's second
+derivative taken from a fifth-order fit over 1 to 20 mV. In the kit's
+model the conductance rises away from Vds = 0, g = g0 (1 + kappa abs(Vds)),
+so the sign of the corner is the opposite of the one written in finding
+3.1, and its size agrees (2.59 /V at Vgs = 0.6 V against 2.5 /V). The rows
+marked core are at the core's own source voltage. The first table is the
+first cut's device (1.5/2), the second the resized core's (1.96/4), both on
+the schematic.
+
+.. code-block:: text
+
+   1.5/2, first cut                        1.96/4, resized
+   corner    Vgs V  Vov V  kappa 1/V       Vgs V  Vov V  kappa 1/V
+   tt        0.450 -0.100    6.705         0.450 -0.084    4.180
+   tt        0.600  0.076    2.586         0.600  0.092    2.068
+   tt        0.643  0.126    1.722 core    0.677  0.184    0.958 core
+   tt        0.700  0.195    0.883         0.700  0.212    0.740
+   tt        0.800  0.314    0.194         0.800  0.332    0.230
+   ss_cold   0.688  0.103    1.499 core    0.718  0.157    0.785 core
+   ff_hot    0.603  0.148    1.905 core    0.640  0.208    1.120 core
+
+The step ``kink_core`` takes the core's static curve (I1 - I2)/2 in 0.5 mV
+steps over plus and minus 0.3 V, outputs held at vcm and ideal tail
+currents. The jump of dGm/dvd at vd = 0, relative to G, and the HD3 of the
+static curve at a peak vd are the following.
+
+.. code-block:: text
+
+   core        corner    G uS   jump/G 1/V    HD3 dBc at 12.5   25     50    100    200 mV
+   first cut   tt        53.54    1.140                 -64.8  -59.3  -54.4  -51.8  -62.8
+   first cut   ss_cold   62.81    0.980                 -66.2  -60.8  -56.4  -55.5  -64.3
+   first cut   ff_hot    48.14    1.275                 -63.8  -58.2  -53.2  -50.0  -55.8
+   resized     tt        51.90    0.661                 -69.9  -64.6  -60.5  -60.1  -59.0
+   resized     ss_cold   63.52    0.510                 -72.6  -68.1  -66.3  -74.2  -47.6
+   resized     ff_hot    45.36    0.808                 -67.9  -62.5  -57.8  -55.2  -65.8
+
+The first cut's jump of 2 x 0.570 G per volt at tt reproduces finding 3.1
+(2 x 0.56). The resized core halves the device's kappa and cuts the core's
+jump by 4.7 dB, which lowers the static HD3 by 5 to 6 dB at 12.5 to 50 mV
+and by 8 dB at 100 mV. The kink falls with the overdrive of the triode devices,
+which equals the input pair's, so the corner of lowest overdrive at a given
+current is ss_cold by threshold but ff_hot by the trimmed current: ff_hot
+trims at code 1, where the tails carry the least current, and its core jump
+is the largest of the three (0.808 /V). ff_hot is therefore the kink's worst
+corner, and its filter HD3 over amplitude is given in section 2.16.7.
+
+2.16.2 Noise budget
+~~~~~~~~~~~~~~~~~~~
+
+The step ``noise`` runs .noise on one core at tt (outputs held, output
+current sensed) with ngspice's per-device summary and groups each device's
+share of the output noise power. F is the input density times G over 4kT at
+100 kHz. The tails, not the loads, carry the largest share. Each tail sits
+under its own source node, so about 0.3 of its noise current leaves the core
+differentially, and at L = 2 most of it is flicker noise.
+
+.. code-block:: text
+
+   group      first cut  100 kHz %  band %  F part     resized  100 kHz %  band %  F part
+   input                     6.24    7.65    0.98                 10.73   10.51    1.23
+   triode                    3.95    5.77    0.62                  5.63    7.21    0.65
+   tail                     56.39   52.05    8.88                 46.33   50.06    5.32
+   load                     33.42   34.53    5.26                 37.31   32.22    4.29
+   cmfb                      0.00    0.00    0.00                  0.00    0.00    0.00
+   F                                         15.75                                11.49
+   input noise, 10 kHz to 1 MHz        57.5 uVrms                          53.3 uVrms
+
+The noise factor of 16.7 in finding 3.2 was read at 90 kHz, because the
+sweep step's ``dec 10 90k 110k`` gave that point only. At 100 kHz the first
+cut reads 15.75. The CMFB and the bench's bias diodes add nothing, because
+their noise is common mode.
+
+2.16.3 Resizing in order
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The levers of the plan were taken in its order, each judged on the
+schematic at tt first and at the corners after. Core figures come from a
+core bench like that of ``make blocks`` on a netlist copy with the sizes
+given. Filter figures come from ``signoff sim signoff/filter.toml hd3_sweep
+noise trim power --corner tt --schematic`` (and the other benches named)
+after ``design/ladder_fit.py --core build/netlist/kgf_core.spice`` on a copy
+of the repository holding those sizes. None of these copies is kept.
+
+1. Loads. pfet_01v8_lvt loads at L = 0.75 and a higher Vsdsat (9 fingers of
+   1/0.75) left F at 14.0 against 16.3, because their flicker noise, which at
+   a given current goes as 1/L^2 and not with W, is most of their share. They
+   also raised go to 2.56 uS (5.6% of G) against the 2% budget. At L = 1.5
+   the load share fell from 5.8 to 2.3 and go to 1.36 uS, but the CMFB phase
+   margin fell to 56 deg at ff_hot with the full grounded MIM, because the
+   cmi pole goes as Vsdsat / L^2. L = 1 keeps 60 deg with 8, 5.5 and 3 pF
+   of grounded MIM, and was taken (section 3.16).
+2. G. With F near 11 and the tails at L = 4 (16/4 fingers, a quarter of the
+   flicker noise), the filter's noise at tt came to 86 to 97 uVrms for G
+   from 46 to 55 uS, so G was not lowered below about 51 uS. The 80 uVrms
+   target was not reached (section 2.16.7).
+3. Overdrive. At one G the overdrive rises with the tail current, and at one
+   current it rises as the input devices narrow. The tails went from 8 to 9
+   units (27 uA a side at tt) within the 0.90 mW target, and the input
+   devices from 4.5/1 to 3.5/1. The step ``overdrive`` below gives the
+   sweep. Narrower devices leave the ss_cold tail margin under 50 mV and
+   raise F, so the input width stops at 3.5 um.
+4. Triode length. At the same W/L, L = 4 and L = 8 gave the core the same
+   worst HD3 over amplitude within 0.5 dB at this overdrive, and L = 4 was
+   taken for its area. The device's kappa at the core's bias falls from 1.72
+   to 0.96 /V.
+5. Ratio. The flat-Gm ratio moves with the length and the current, so it was
+   found again on the filter, for the lowest worst HD3 over 50 to 400 mVpp.
+   The filter's 400 mVpp point sits on the steep side of the static curve's
+   null, and moved by 10 dB between codes 6 and 7 at a ratio of 0.15
+   (section 3.19). The ratio was therefore chosen at both codes, with the
+   fit's edge moved so that tt trims at code 6 and at code 7. With the
+   bias resistor at 106 um, 0.135 was best. The power left under the
+   0.90 mW target then went into the tails (resistor at 100 um, 6% more
+   current), which moves the null, and 0.14 became best with 1.3 dB more
+   margin.
+
+.. code-block:: text
+
+   R1 um  ratio  tt code   HD3 dBc at 50     100    200    400 mVpp   worst
+   106    0.130     6              -69.1  -64.5  -62.1  -67.3         -62.1
+   106    0.130     7              -69.8  -65.2  -62.2  -72.0         -62.2
+   106    0.135     6              -69.3  -64.9  -63.1  -63.2         -63.1
+   106    0.135     7              -70.1  -65.6  -63.3  -75.0         -63.3
+   106    0.140     6              -69.6  -65.3  -64.3  -59.8         -59.8
+   106    0.140     7              -70.3  -66.0  -64.6  -64.9         -64.6
+   100    0.135     6              -70.2  -65.7  -63.3  -76.8         -63.3
+   100    0.135     7              -71.0  -66.4  -63.2  -70.2         -63.2
+   100    0.140     6              -70.5  -66.2  -64.6  -65.2         -64.6
+   100    0.140     7              -71.3  -66.8  -64.6  -69.9         -64.6
+
+The bias followed the core. With the input pair deeper in strong inversion,
+the cutoff's drift from 27 C grew from 6 to 9 to 11% with the bias as it was
+(section 3.17). The multiplier's devices went from 2.5/2.5 to 2.5/6 and its
+resistor from 72.9 to 106 um, which brought the drift back to 6 to 7%.
+The resistor later went to 100 um for the tails' current (item 5).
+The core's G now goes as I^0.55 against the first cut's I^0.61, so the
+DAC's range fc(14)/fc(1) fell to 1.62 with a base of 8 units, and the base
+went to 7 (section 3.18).
+
+2.16.4 Overdrive sweep
+~~~~~~~~~~~~~~~~~~~~~~
+
+The step ``overdrive`` holds the tail current at 27 uA and the triode ratio
+at 0.135, and narrows the input devices. The worst HD3 is that of the
+static curve at 25, 50, 100 and 200 mV peak, the core's share of the filter
+levels. The core's power is that of the held-output bench and does not move
+at one tail current; at the filter level the power follows the trimmed code,
+which the fit keeps at 6 or 7.
+
+.. code-block:: text
+
+   input W um  Vov V   G uS   worst HD3 dBc  F      tail margin mV (ss_cold, vd = -0.2 V)
+         2.50  0.183   44.10          -58.5  13.41     40
+         3.00  0.164   48.36          -57.6  12.27     55
+         3.50  0.148   51.91          -59.0  11.49     69   as drawn
+         4.50  0.125   58.08          -56.6  10.34     90
+
+On the filter, the same widths with the other sizes of the time read the
+figures below (copies of the repository, schematic, tt, each with its own
+fit). The 3 um pair had 121 uVrms of noise, over the 120 uVrms row, and a
+tail margin under the 50 mV rule, so 3.5 um was taken.
+
+.. code-block:: text
+
+   input W um  loads            worst HD3 dBc  noise uVrms  power mW
+         3.0   lvt 1/0.75              -61.0        121.4      0.84
+         3.0   lvt 2/1.5               -56.4        107.7      0.85
+         3.5   lvt 2/1.5               -61.7         90.8      0.86
+
+2.16.5 Headroom at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step ``headroom`` holds every device of the resized core at ss_cold with
+-200 mV differential in (schematic). Every device that must saturate keeps
+at least 50 mV over Vdsat, the vcm-gated CMFB devices included. The triode
+devices are meant to conduct in triode, so the rule does not apply to them.
+
+.. code-block:: text
+
+   role        device     model            Vds V  Vdsat V  margin mV
+   input       xgm.xm1a   nfet_01v8_lvt    0.764    0.092        672
+   input       xgm.xm2a   nfet_01v8_lvt    0.660    0.146        514
+   triode      xgm.xm3a   nfet_01v8_lvt    0.104    0.117        -13
+   triode      xgm.xm4a   nfet_01v8_lvt    0.104    0.268       -164
+   tail        xgm.xmt1   nfet_01v8        0.136    0.067         69
+   tail        xgm.xmt2   nfet_01v8        0.240    0.067        173
+   load        xgm.xml1   pfet_01v8_lvt    0.720    0.208        512
+   cmfb pair   xcm.xm1    nfet_01v8_lvt    1.417    0.115       1302
+   cmfb vcm    xcm.xm2    nfet_01v8_lvt    0.542    0.115        427
+   cmfb tail   xcm.xm5    nfet_01v8        0.203    0.087        116
+   cmfb diode  xcm.xm7    pfet_01v8_lvt    0.875    0.210        666
+   source nodes s1 = 0.136 V, s2 = 0.240 V
+
+The B fingers and the second side read the same as their partners, and the
+full table is printed by the step.
+
+2.16.6 Grounded MIM and the CMFB margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each node's grounded MIM was cut against its own loop on the extracted core
+(``signoff sim signoff/filter.toml cmfb --corner tt,ss_cold,ff_hot`` after a
+refit). The worst node is node 2 at ff_hot, where 5.5 pF gave 57.3 deg. The
+values kept are 8.5, 7 and 3.5 pF a side, with a worst margin of 62.1 deg
+(ff_hot, node 2, code 0) over the three corners and codes 0, 8 and 15.
+
+.. code-block:: text
+
+   grounded MIM pF a side    worst margin deg (corner, node, code)
+   12, 7, 5 (first cut)      70.0 (tt, first cut's core)
+   8, 5.5, 3                 57.3 (ff_hot, node 2, code 15)
+   8.5, 7, 3.5               62.1 (ff_hot, node 2, code 0)
+
+The ladder then holds 41.98 pF of differential capacitance (C1 = 20.67,
+C2 = 9.15, C3 = 12.16 pF) and 19 pF a side of grounded MIM, 34,428 um2 of
+MIM against 39,300 um2 before and against the 30,000 um2 target. At L = 1
+the loads' cmi pole leaves less room than the plan assumed, and reaching
+30,000 um2 would need the grounded MIM at about 14 pF a side, which the
+60 deg margin does not allow with this CMFB.
+
 3. Design failures
 ==================
 
@@ -925,3 +1212,69 @@ named the file through an ngspice variable set with set, which lowercases
 its value, so the write went to a folder that did not exist. The path is
 now set with setcs, which keeps its case, and the clone's run finds the
 file.
+
+3.16 Low-threshold loads at L = 0.75
+------------------------------------
+
+The loads and the CMFB diode were first moved to pfet_01v8_lvt at the same
+L = 0.75 um, at a Vsdsat near 0.3 V, as the plan's first lever. The core's
+noise factor did not fall (14.0 against 16.3 on the same bench), because
+the loads' share is mostly flicker noise, which at a given current does not
+depend on W, and their output conductance rose to 5.6% of G against a 2%
+budget. At L = 1.5 the noise and go came down, but the CMFB margin fell to
+56 deg at ff_hot. The loads are now 1.5/1, which keeps 60 deg with less
+grounded MIM than before and holds go to 3.9% of G, which the ladder fit
+absorbs.
+
+3.17 Cutoff drift after the overdrive rose
+-------------------------------------------
+
+With the input pair at 3.5/1 and the bias as it was, the cutoff at -40 C
+and 85 C with the 27 C code held moved by 9.2% at tt, 10.5% at ss_cold and
+10.8% at ff_hot, against a 10% limit. At a fixed current the resized core's
+G rises 23% from 27 C to -40 C against 19% for the first cut, because the
+pair now runs deeper in strong inversion than the multiplier's devices. The
+multiplier's lvt devices went from 2.5/2.5 to 2.5/6, which puts them at a
+similar inversion, and the resistor from 72.9 to 106 um to hold the
+current. The drift came back to 6 to 7%.
+
+3.18 Trim window too narrow for the new G law
+----------------------------------------------
+
+The resized core's G goes as I^0.55, so with a base of 8 units the DAC's
+fc(14)/fc(1) was 1.62, short of the 1.70 spread between ff_hot and ss_cold.
+With the fit at code 6, ss_cold trimmed at code 14 with under 1.1% to spare
+and ff_hot at code 1 with 1.4%. A base of 7 units gives 1.70. The ladder is
+then fitted 1.2% under the 1 MHz edge, so that ff_hot lands between codes 1
+and 2 (a 6.5% step) and ss_cold on code 14, each with about 0.7% of room.
+Fitting at code 5 instead put ff_hot on code 0.
+
+3.19 HD3 at 400 mVpp moving with the typical code
+-------------------------------------------------
+
+The fit centres the window, which places tt between codes 6 and 7. At a
+triode ratio of 0.15 the filter's HD3 at 400 mVpp read -65 dBc at code 7
+and -55 dBc at code 6, because that level sits on the steep side of the
+static curve's null, whose amplitude moves with the tail current. A small
+shift of the fit flipped the code and the row. The ratio is now 0.135,
+chosen from the worst over amplitude at both codes (-63.1 and -63.3 dBc on
+the schematic).
+
+3.20 Output common mode low with the new loads
+-----------------------------------------------
+
+With the lvt loads at nine times the diode, the output common mode sat about
+43 mV under vcm and output_cm read up to 66 mV over its 20 mismatch samples.
+The loads sit at a larger Vsd than the diode, and the mirror ratio had been
+set for the first cut's loads. The diode is now 1.3/1 against 1.5/1 load
+fingers, a ratio of 10.4, and output_cm reads under 35 mV.
+
+3.21 Grounded MIM halved
+------------------------
+
+Halving every node's grounded MIM (6, 3.5 and 2.5 pF a side) with the
+1.5/1.5 loads put the CMFB margin at 37.6 deg at ff_hot, node 2, code 15,
+under the 50 deg row. Each node's compensation was then cut on its own
+against its loop, with 1.5/1 loads: node 1 to 8 pF, node 2 to 5.5 pF and
+node 3 to 3 pF a side, where the worst margin over the corners and codes 0,
+8 and 15 is 60 deg.
