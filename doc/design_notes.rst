@@ -133,13 +133,17 @@ Vdsat. The tails keep 69 mV and the vcm-gated CMFB devices 427 mV.
 2.4 Bias and DAC
 ----------------
 
-The bias is a beta multiplier (K = 4) of nfet_01v8_lvt on a res_high_po
-resistor of about 24 kOhm, with a weak always-on pull-up and a start-up
-device that pulls the PMOS gate low until the loop runs. The DAC copies
-Iref/8 into unit sources of nfet_01v8 2/6, with a base of 8 units and bits
-of 1, 2, 4 and 8 units. Its sum is mirrored into one tail-unit diode for
-each of vtail, vtail_t1, vtail_t3 and vbias. The benches in benches/blocks/
-(``make blocks``) gave the figures below on the schematic, at code 8.
+The bias is a beta multiplier (K = 4) of nfet_01v8_lvt 2.5/6 devices on a
+res_high_po resistor of about 33 kOhm (W = 1, L = 100 um), with a weak
+always-on pull-up and a start-up device that pulls the PMOS gate low until
+the loop runs. The multiplier's devices are 6 um long so that they run at an
+inversion level near the resized input pair's, which holds the cutoff's
+drift from 27 C to 5 to 7% (section 3.17). The DAC copies Iref/8 into unit
+sources of nfet_01v8 2/6, with a base of 7 units and bits of 1, 2, 4 and 8
+units (section 3.18). Its sum is mirrored into one tail-unit diode (16/4)
+for each of vtail, vtail_t1 and vtail_t3, and into one CMFB unit (4/2) for
+vbias. The benches in benches/blocks/ (``make blocks``) gave the figures
+below on the schematic, at code 8.
 
 .. list-table::
    :header-rows: 1
@@ -149,26 +153,23 @@ each of vtail, vtail_t1, vtail_t3 and vbias. The benches in benches/blocks/
      - gm R of the reference device
      - Start-up current once up (uA)
    * - tt
-     - 3.36
-     - 0.910
+     - 3.59
+     - 0.842
      - 0.39
    * - ss_cold
-     - 2.26
-     - 0.913
+     - 2.22
+     - 0.855
      - 0.22
    * - ff_hot
-     - 4.80
-     - 0.897
+     - 5.64
+     - 0.827
      - 0.61
 
-Iref moves by 5.0% from 1.62 to 1.98 V at tt, and the tail current by
-7.3%, which moves the cutoff by 4.5% at one code (``signoff sim
-signoff/filter.toml trim --corner tt --at vdd=1.62,1.8,1.98``, schematic).
-Most of it comes from the drain voltage of the multiplier's K device, which
-follows the supply. Doubling or quadrupling the lengths of the multiplier's
-devices, or K = 16, cut the Iref drift to no better than 2.8%, so the drift
-is left to the trim, which runs at the operating supply. Bias plus DAC draw
-30 uA at tt, code 8.
+Iref moves by 4.0% from 1.62 to 1.98 V at tt (5.0% with the first cut's
+2.5 um devices), and by -23.9% and +18.4% from 27 C to -40 C and 85 C. The
+supply drift reaches the cutoff at a held code and widens the spread that
+the trim window must cover (section 2.5). It is left to the cascoded bias
+that follows this work. Bias plus DAC draw 31 uA at tt, code 8.
 
 2.5 Trim window at the corners and crossings
 --------------------------------------------
@@ -646,160 +647,106 @@ the fit now stops with that message rather than a missing device model. The
 fault runs use the committed ladder parameters, as signoff's fault build
 does.
 
-2.14 Long records on the model
-------------------------------
+2.14 Long records
+-----------------
 
-``make records`` runs benches/records.py. At each corner it fits the model
-with ``signoff sim signoff/filter.toml model --corner CORNER`` and copies the
-fitted .model cards, the corner header and the model ladder into
-build/records/CORNER/. Every record then runs on those copies, and each
-table in build/records/ lists the corner and the cards it used. The cards
-are those of section 2.12 (trim code 6 at tt, 14 at ss_cold and 1 at
-ff_hot). The whole target took 381 s with two single-thread runs at a time,
-and no run failed.
+``make records`` runs benches/records.py on the model fitted at each corner
+and on the transistor filter at each corner. The model cards come from
+``signoff sim signoff/filter.toml model --corner tt,ss_cold,ff_hot`` (the
+cards of section 2.12). The transistor points come from the deck of
+``signoff sim signoff/filter.toml hd3`` with only the source amplitude
+changed, at the code that its trim search picks at 27 C (6 at tt, 14 at
+ss_cold and 1 at ff_hot). The core is extracted, and the bias and DAC are
+schematics. Every table in build/records/ names the core by its sizes and a
+hash of its extracted netlist. The whole target took 659 s with three
+single-thread runs at a time.
 
 2.14.1 Distortion against amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model ladder is driven at 100 kHz and measured over the last three
-periods of a 50 us transient, as in the hd3 bench, with THD taken over
-harmonics 2 to 9. The transistor points are taken at tt from the hd3
-bench's deck of ``signoff sim signoff/filter.toml hd3 --corner tt`` (core
-extracted), with only the source amplitude changed, and are measured as
-that bench's post does (``measure.hd3 --f0 100e3 --periods 3``). The table
-gives HD3 and THD in dBc.
+The table gives the HD3 of the transistor filter at 100 kHz, with the model
+ladder's difference from it in brackets.
 
 .. code-block:: text
 
-   input    model HD3                 model THD   transistors, tt
-   mVpp     tt      ss_cold  ff_hot   tt          HD3      THD
-     50    -98.60   -89.55   -96.37   -98.60     -64.47   -64.18
-    100    -86.56   -77.49   -84.34   -86.56     -59.67   -59.29
-    200    -74.51   -65.40   -72.31   -74.51     -57.00   -56.21
-    300    -67.47   -58.26   -65.29   -67.47     -58.81   -56.62
-    400    -62.46   -53.12   -60.33   -62.46     -58.71   -55.60
-    600    -55.40   -45.68   -53.38   -55.40     -40.91   -40.64
-    800    -50.37   -40.07   -48.52   -50.37     -33.27   -32.41
-   1000    -46.45   -35.32   -44.81   -46.45          -        -
-   1200    -43.23   -30.89   -41.85   -43.23     -20.00   -18.81
+   mVpp   tt               ss_cold          ff_hot       (HD3 dBc, model minus transistors)
+     50   -70.90 (+1.13)   -74.40 (+1.95)   -68.47 (+0.58)
+    100   -66.51 (+0.69)   -72.18 (+1.41)   -63.70 (+0.40)
+    200   -64.39 (-1.04)   -87.87 (null)    -60.48 (-0.15)
+    300   -67.99 (-4.82)   -59.38 (+4.34)   -60.71 (-1.00)
+    400   -66.50 (+7.93)   -47.43 (+1.62)   -65.13 (-2.03)
+    500   -50.08 (+2.46)   -38.94 (+0.65)   -60.82 (+3.61)
+    600   -41.25 (+2.23)   -33.67 (+2.76)   -48.25 (+1.32)
 
-On the model, HD3 rises by 12 dB for each doubling of the input, as a cubic
-must, and THD equals HD3 within 0.05 dB. The 400 mVpp points repeat the
-model bench's model_hd3_dbc and the hd3 bench's -58.71 dBc exactly.
+From 50 to 200 mVpp the four-term model follows the transistors within 2 dB
+at every corner, except ss_cold at 200 mVpp, where both lie near an HD3
+null. At 400 mVpp it reads 7.9 dB high at tt, the model_track entry of
+signoff/pending. The static terms are fitted for abs(vd) up to 0.25 V, which
+the input cores reach at 500 mVpp. Above that the model is extrapolated, and
+from 800 mVpp at tt and ss_cold it no longer holds the ladder at its
+operating point, because the fifth-order term of the t3 core turns its
+slope negative near 0.3 V. Above 500 mVpp only the transistor records are
+used. The transistor THD at 800 mVpp is -33.2, -24.5 and -36.8 dBc.
 
-The transistors follow another curve. Their HD3 stays between -57 and
--60 dBc from 100 to 400 mVpp, rises by 18 dB from 400 to 600 mVpp and
-reaches -20 dBc at 1.2 Vpp. The model meets them only at 400 mVpp (3.8 dB
-low), where G3 is fitted, and reads 9 to 34 dB low at every other
-amplitude. The small-signal distortion belongs to the circuit and not to
-the integrator: the 100 mVpp run with a 2 ns maximum step reads -59.669
-dBc against -59.668 dBc at 10 ns, and the 50 and 400 mVpp runs with a 2 ns
-step and reltol 1e-5 read -64.47 and -58.71 dBc, as at the bench's
-settings.
-
-The cause lies in the core. A one-off analysis of the core bench's sweep
-at tt (cores.raw of the model run, taken at other peaks in the way
-benches/model.py takes it at 0.2 V) gives the signal core's own HD3 as
--52.6 dBc at 0.1 V peak and a null of -67 dBc near 0.2 V peak, where the
-third- and fifth-order terms of the flattened Gm cancel. A cubic matched
-at 0.2 V peak therefore sits on the null and carries a small G3 (G3/G =
-0.045 /V^2 for the signal core). Above 0.3 V peak the core's Gm falls
-steeply, which no cubic can follow. The model was left as fitted, so its
-records hold near 400 mVpp only. A fifth-order term would be needed to
-follow the transistors below that, and no polynomial follows them above
-600 mVpp.
-
-The figure shows the model (lines, benches/records.py amplitude at each
-corner) and the transistors (points, hd3 bench deck at tt, core extracted).
+The same step at tt with a 2 ns maximum step reads -66.508 dBc at 100 mVpp,
+the figure of the 10 ns run.
 
 .. image:: figures/hd3_amplitude.png
 
-2.14.2 Distortion and node swing against frequency
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+2.14.2 Distortion against frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model ladder is driven at 400 mVpp and measured over whole periods
-covering at least 30 us after 20 us of settling (benches/records.py
-frequency, tt). The peaks are the largest differential swings over those
-periods, on the ladder's input, on its nets n1p/n1n and n2p/n2n, and on its
-output.
+The model ladder at tt and 400 mVpp gives the figures below. Node 2's peak
+grows from 93 mV at 100 kHz to 297 mV at 900 kHz, where its cores pass the
+fit span and the model is extrapolated.
 
 .. code-block:: text
 
-   f kHz   input mV  node 1 mV  node 2 mV  node 2/input  output mV  gain dB  HD3 dBc  THD dBc
-     10     200.0      207.0      127.0        0.64        201.5     0.05    -60.98   -60.98
-     20     200.0      206.8      127.1        0.64        201.4     0.05    -61.03   -61.03
-     50     200.0      205.6      127.8        0.64        200.9     0.03    -61.39   -61.39
-    100     200.0      201.7      130.1        0.65        199.2    -0.04    -62.46   -62.46
-    200     200.0      187.3      138.6        0.69        193.4    -0.29    -64.54   -64.54
-    400     200.0      145.3      168.1        0.84        181.4    -0.85    -66.86   -66.86
-    600     200.0      106.8      217.0        1.09        181.3    -0.86    -72.11   -72.11
-    800     200.0      116.2      294.7        1.47        197.1    -0.13    -68.26   -68.26
-    900     200.0      152.2      328.9        1.64        199.4    -0.02    -66.71   -66.71
-
-At 900 kHz node 2 swings 1.64 times the input and node 1 0.76 times, as on
-the transistors (section 2.7). The model reads HD3 -66.7 dBc there and the
-transistors -51.4 dBc. Node 2 at 329 mV peak drives cores x21 and x23 well
-beyond the 0.2 V peak at which G3 was fitted, so the model's figure at
-900 kHz is not to be relied on.
+   kHz   gain dB   HD3 dBc   THD dBc   node 2 peak mV
+    10     0.21    -55.75    -55.35        88.5
+   100     0.11    -58.57    -57.54        93.0
+   200    -0.15    -63.90    -58.17       103.5
+   400    -0.72    -56.42    -56.14       134.7
+   600    -0.66    -56.43    -56.36       182.2
+   900     0.50    -51.11    -51.08       296.5
 
 2.14.3 Coherent spectrum
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model ladder's output is sampled at 10 MHz, 65536 points holding 653
-cycles (f0 = 99.640 kHz), after 100 us of settling and without a window
-(benches/records.py spectrum, tt). The transient runs with a 2 ns maximum
-step, and ngspice's linearize places the samples on the grid. A cubic
-spline through the same steps differs from them by at most -134 dBc of the
-tone. The floor is the sum of every bin except DC, the tone and harmonics 2
-to 9. The tone frequency is written with every digit, because rounding it
-to ten digits made the tone leak into its neighbouring bins at -158 dBc.
-
-.. code-block:: text
-
-   input mVpp  HD3 dBc  THD dBc  floor dBc  floor dBc/bin  largest other bin dBc
-      400      -62.45   -62.45   -175.8       -221.0          -184.2 (next to the tone)
-     1200      -43.22   -43.22   -178.7       -223.8          -184.2 (next to the tone)
-
-The tone stays in one bin, since its neighbours lie 184 dB below it. The
-floor is numerical only, because the model has no noise. The figure shows
-both spectra (model, benches/records.py spectrum, tt).
+A 65536-point record of the model ladder at tt puts the tone in one bin.
+HD3 is -65.84 dBc at 100 mVpp and -58.55 dBc at 400 mVpp, THD -65.39 and
+-57.53 dBc. The floor, -97 and -85 dBc, is no longer numerical: it is the
+kink term's odd harmonics above the ninth.
 
 .. image:: figures/model_spectrum.png
 
 2.14.4 Dynamic range against the 10-bit ADC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The dynamic range is taken here as the largest differential input at 100
-kHz whose THD stays at or below -61.96 dBc, in rms, over the integrated
-input-referred noise. That limit is the ideal SQNR of a 10-bit ADC, so the
-filter's distortion stays below the ADC's own quantisation noise, and no
-ADC full scale needs to be assumed. The largest input is interpolated
-linearly in dB against log amplitude between the points of section 2.14.1.
-
-The noise comes from .noise of the transistor filter at tt, because the
-model has no noise sources. The noise bench (``signoff sim
-signoff/filter.toml noise --corner tt``) reads 100.4 uVrms over 10 kHz to
-1 MHz. A copy of its deck adds a second .noise run to 10 MHz, which gives
-111.6 uVrms at the output, or 112.2 uVrms referred to the input by the
-100 kHz gain of 0.994.
+The largest input is the first record point whose THD misses -61.96 dBc
+(the ideal SQNR of a 10-bit ADC), interpolated linearly in dB against log
+amplitude from the point before, so every smaller input meets the limit.
+The range is that input in rms over the input noise from 10 kHz to 1 MHz.
 
 .. code-block:: text
 
-   THD from      noise band     largest input    noise    range   range - 61.96
-                                mVpp   mVrms     uVrms     dB         dB
-   model         10 kHz-1 MHz   411.7  145.5     100.4    63.23      +1.27
-   model         10 kHz-10 MHz  411.7  145.5     112.2    62.26      +0.30
-   transistors   10 kHz-1 MHz    68.5   24.2     100.4    47.65     -14.31
-   transistors   10 kHz-10 MHz   68.5   24.2     112.2    46.68     -15.28
+   corner    THD from      largest input mVpp   noise uVrms   range dB
+   tt        transistors         401.7             102.5        62.84
+   tt        model               344.7             102.5        61.51
+   ss_cold   transistors         274.3              76.2        62.09
+   ss_cold   model               246.4              76.2        61.16
+   ff_hot    transistors         132.3             124.3        51.51
+   ff_hot    model               125.4             124.3        51.05
 
-On the model the range lies 1.3 dB above the ADC's 61.96 dB. On the
-transistors it lies 14.3 dB below, because their THD already exceeds
--61.96 dBc at 100 mVpp (section 2.14.1), and this transistor figure rests
-on the 50 and 100 mVpp points only. With the 10 kHz to 1 MHz noise, the
-largest SNDR over the sweep is 59.7 dB on the model (at 400 mVpp) and 55.1
-dB on the transistors (at 300 mVpp). The filter meets its HD3 rows with
-13.7 dB to spare at tt, but its distortion between 100 and 400 mVpp lies
-above a 10-bit ADC's quantisation noise.
+On the transistors at tt the range is 62.84 dB, which meets the 62 dB goal,
+against 47.7 dB before the core was resized. It rests on 400 mVpp meeting
+the limit by 0.25 dB. With the noise taken to 10 MHz it is 61.69 dB. At
+ff_hot the THD at 200 mVpp (-59.9 dBc) already misses the limit, so the
+range there is 51.5 dB.
+
+The kink belongs to the kit's BSIM4 model of the triode devices, and no
+model that passes the Gummel symmetry test is available on this machine,
+so what silicon does below 400 mVpp is not simulated here.
 
 2.15 Raw-file reader
 --------------------
