@@ -451,16 +451,9 @@ rules), LVS (19 devices, 11 ports) and core_hd3 in about 20 s. The planted
 layout fault draws M3's gates to inn and fails LVS (7 lvt nfets against 8).
 The extracted wiring adds 27.4 fF on outp, 27.7 fF on outn, 11.3 and 11.2 fF
 on the inputs, 17.9 fF on cmo, 17.8 fF on cmi, and 61.5 and 56.1 fF on s1
-and s2. core_hd3 reads the figures below on the extracted core, with the
-schematic for comparison (triode fingers of 1.89/4, one step before the
-final 1.96/4).
-
-.. code-block:: text
-
-   corner    extracted  schematic  dBc
-   tt          -61.73     -62.53
-   ss_cold     -48.73     -48.85
-   ff_hot      -62.15     -61.46
+and s2. In the run of ``bash .ci/run`` core_hd3 reads -58.4, -47.3 and
+-66.4 dBc at tt, ss_cold and ff_hot on the extracted core, and signoff
+gives the cell's area as 3463 um2.
 
 .. image:: figures/kgf_core_layout.png
 
@@ -469,7 +462,8 @@ final 1.96/4).
 
 kgf_core has its layout key in signoff/filter.toml, so every filter row
 simulates the extracted core. The core bench of ``make fit`` read the
-figures below at tt, code 6.
+figures below at tt, code 6 (the schematic row from
+``design/ladder_fit.py --core build/netlist/kgf_core.spice``).
 
 .. list-table::
    :header-rows: 1
@@ -477,33 +471,34 @@ figures below at tt, code 6.
    * - Core
      - G (uS)
      - go (uS)
+     - Phase of G at 1 MHz (delay, ps)
      - Cin a side (fF)
      - Cout a side (fF)
    * - schematic
-     - 55.70
-     - 1.22
-     - 42.3
-     - 21.5
+     - 51.78
+     - 2.007
+     - -868
+     - 81.7
+     - 16.3
    * - extracted
-     - 55.58
-     - 1.22
-     - 50.3
-     - 50.6
+     - 51.72
+     - 2.000
+     - -1868
+     - 91.6
+     - 66.2
 
-The ladder keeps estimated wire loads on its own nets only. The eight cores
-are taken to stand in one row at a 30 um pitch, ordered by node, and each
-node is routed across its cores (4, 3 and 2 pitches) and on to its MIM bank
-(100, 100 and 150 um, node 3 also to the pins) at 0.12 fF/um. That gives
-26, 23 and 25 fF a side of routing, to which 2% of the floating MIM is added
-for its bottom plate. The common-mode nets cm1 to cm3 run across the cores
-that share them (120, 60 and 60 um), 14, 7 and 7 fF, split between cmo and
-cmi. The ladder was refit on the extracted core. The core bench of
-signoff/core.toml then reads g_us = 55.62 uS at tt, within 0.1% of the
-55.58 uS written in the ladder parameters.
-
-The results of ``signoff run signoff/filter.toml`` on the extracted core are
-in the README. With the schematic core and a fit on it, code 6 read 992 kHz
-at tt. With the extracted core and its own fit it reads 990 kHz.
+The extracted source nodes (61.5 and 56.1 fF of wiring, and the tails'
+drains) double the delay of G, which the fit absorbs. The ladder keeps
+estimated wire loads on its own nets only. The eight cores are taken to
+stand in one row at a 56 um pitch, ordered by node, and each node is routed
+across its cores (4, 3 and 2 pitches) and on to its MIM bank (100, 100 and
+150 um, node 3 also to the pins) at 0.12 fF/um, to which 2% of the floating
+MIM is added for its bottom plate. The common-mode nets cm1 to cm3 run
+across the cores that share them (224, 112 and 112 um), split between cmo
+and cmi. The fit settled at Gt1/G = 1.321 and Gt3/G = 0.392 in three
+rounds (tails 1.710 and 0.185 of the signal tail), with a worst magnitude
+error of 0.11 dB. The results of ``signoff run signoff/filter.toml`` on the
+extracted core are in the README.
 
 2.12 Verilog-A model of the core
 --------------------------------
