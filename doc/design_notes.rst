@@ -58,17 +58,20 @@ on the schematic at tt and checked at ss_cold and ff_hot.
 The ladder fit (``make fit``) runs the core bench benches/core_fit.sp at tt
 on the extracted core, with kgf_bias and kgf_trim_dac at the typical code 6.
 It reads G, go, the phase of G and the core's capacitances, fits the lossy
-ladder to the ideal one and writes spice/kgf_ladder_params.spice. The
-magnitude alone fixes only four of its five values, so the fit pulls the two
-terminations weakly towards full loss absorption. The termination tails are
-first set from Gt/G through G ~ I^0.61, the law of the core table in
-section 2.2. Gt1 and Gt3 are then measured on their own cores, biased by the
-DAC at those ratios, and the ratios are corrected until both agree with the
-fit within 0.3%. The last fit settled at Gt1/G = 1.232 and Gt3/G = 0.598 in
-two rounds (tails 1.456 and 0.411 of the signal tail), with a worst
-magnitude error of 0.10 dB. Every node also carries grounded MIM (12, 7 and
-5 pF a side), which its common-mode loop needs and which is counted in the
-differential value.
+ladder to the ideal one and writes spice/kgf_ladder_params.spice. The fit's
+edge is 0.988 MHz, 1.2% under 1 MHz, so that the trim window's two ends
+(ff_hot at code 1 and ss_cold at code 14) keep equal room (section 3.18).
+The magnitude alone fixes only four of its five values, so the fit pulls
+the two terminations weakly towards full loss absorption. The termination
+tails are first set from Gt/G through G ~ I^0.55, the law of the core table
+in section 2.2. Gt1 and Gt3 are then measured on their own cores, biased by
+the DAC at those ratios, and the ratios are corrected until both agree with
+the fit within 0.3%. The last fit settled at Gt1/G = 1.321 and Gt3/G =
+0.392 in three rounds (tails 1.710 and 0.185 of the signal tail), with a
+worst magnitude error of 0.11 dB. Every node also carries grounded MIM
+(8.5, 7 and 3.5 pF a side), which its common-mode loop needs and which is
+counted in the differential value. The fit writes the ladder's MIM area,
+34,428 um2, into the parameter file.
 
 2. Block benches
 ================
