@@ -1050,9 +1050,9 @@ first cut's landed figures.
    dynamic range against a 10-bit ADC (62 dB)    47.7                       62.8
    core area um2                                 1174                       3463
 
-The first cut's HD3 over amplitude comes from ``make records`` at its
-landing (hd3 deck at 100 and 400 mVpp) and from the hd3_sweep bench run on
-that core (50 and 200 mVpp). hd3_sweep (``signoff sim signoff/filter.toml
+The first cut's HD3 over amplitude comes from the hd3_sweep bench run on
+the landed design before the resize (``signoff sim signoff/filter.toml
+hd3_sweep --corner tt``, extracted core). hd3_sweep (``signoff sim signoff/filter.toml
 hd3_sweep --corner tt,ss_cold,ff_hot``) reads at the other corners:
 
 .. code-block:: text
