@@ -278,14 +278,15 @@ one.
        1.96/4, and the ratio chosen at 0.14 for the lowest worst HD3 over
        amplitude at codes 6 and 7 (design notes, section 2.16).
      - ``make blocks`` (kink, kink_core): the core's jump of dGm/dvd falls
-       from 2 x 0.570 to 2 x 0.339 G per volt at tt. Own row hd3_sweep
-       (worst of 50 to 400 mVpp at tt, at most -62 dBc) in signoff/filter.toml.
+       from 2 x 0.570 to 2 x 0.331 G per volt at tt. Own row hd3_sweep
+       (worst of 50 to 400 mVpp at tt, at most -62 dBc) in
+       signoff/filter.toml: -64.4 dBc on the extracted core.
    * - 3.2
      - major
      - The core's noise factor was 16.7 against a budget of 8.
      - The noise budget showed the tails, not the loads, as the largest
        share, mostly flicker noise. Tails at 16/4 and lvt loads at 1.5/1
-       bring F to 11.9 at 100 kHz. F of 8 and 80 uVrms were not reached.
+       bring F to 11.5 at 100 kHz. F of 8 and 80 uVrms were not reached.
      - ``make blocks`` (noise) before and after. Stretch row noise_target
        (at most 80 uVrms at tt), listed in signoff/pending.
    * - 3.3
