@@ -26,16 +26,18 @@ named in the design notes.
        inputs, reduce to a plain pair with scaled current, so no ratio
        flattens Gm (core HD3 near -26 dBc).
      - Triode devices in parallel between the sources, one gated by each
-       input. Ratio 0.167 chosen from the sweep.
-     - ``make blocks`` (flat, schematic): parallel -44.1, -62.9, -48.1 dBc
-       at ratios 0.13, 0.167, 0.2, series -23.7 to -23.5 dBc. The planted
-       fault tests/faults/series_triode.patch (design notes, section 2.13).
+       input. Ratio 0.167 chosen from the sweep for the first cut, 0.14 for
+       the resized core from the filter's worst HD3 over amplitude.
+     - ``make blocks`` (flat, schematic, resized core): parallel -64.6,
+       -59.0, -51.1 dBc at ratios 0.12, 0.14, 0.16, series -29.1 to -28.8
+       dBc. The planted fault tests/faults/series_triode.patch (design notes,
+       section 2.13).
    * - 2
      - critical
      - A unit Gm of 60 uS is out of reach at 15 to 20 uA a side, since
        G = gm1/(2n) for a floating capacitor.
      - G near 50 uS from about 22.5 uA a side, CMFB tails one unit each.
-       The schematic gives 55 uS at 22.5 uA.
+       The resized core gives 51.9 uS at 27 uA on the schematic.
      - ``make blocks`` (sweep) prints G, go/G and F against tail current. The
        noise and power rows.
    * - 3
@@ -231,9 +233,10 @@ design notes.
      - minor
      - Halving the grounded compensation to save MIM would cost about 14
        degrees of CMFB margin.
-     - No MIM was cut. The cut is work beyond the specification and was not
-       taken up.
-     - cmfb row at codes 0, 8 and 15 at every corner (68.5 degrees worst).
+     - Each node's grounded MIM was cut against its own loop with the
+       resized core, to 8.5, 7 and 3.5 pF a side (design notes, section
+       2.16.6).
+     - cmfb row at codes 0, 8 and 15 at every corner (62.1 degrees worst).
    * - 2.9
      - minor
      - The common-mode nets and the wiring between cores carried no load.
@@ -244,8 +247,8 @@ design notes.
      - minor
      - Output common mode and offset were judged on a matched circuit.
      - output_cm over 20 fixed-seed samples at every corner, and the worst
-       offset recorded as the goal spec.output_offset.
-     - output_cm row (26.0 mV worst, at ff_hot), offset 17.0 mV worst
+       offset in the stretch row output_offset (finding 3.10).
+     - output_cm row (40.7 mV worst, at ss_cold), offset 25.8 mV worst
        (design notes, section 2.8).
 
 4. Third round
