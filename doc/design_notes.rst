@@ -273,34 +273,22 @@ which agrees with the 69 to 71 degrees that the cmfb bench reads at tt.
 The outcm bench solves the operating point at codes 0, 8 and 15 and prints
 the worst common-mode error from 0.9 V and the worst differential offset.
 The output_cm row takes the worst of 20 fixed-seed mismatch samples at every
-corner, against 50 mV. The specification sets no offset limit, so the offset
-is recorded as the goal spec.output_offset, the worst sample of a stretch
-row bounded at the ideal 0 mV. The table below comes from ``signoff run
-signoff/filter.toml`` (extracted core), and the matched column from
-``signoff sim signoff/filter.toml outcm --samples 0`` on the schematic.
+corner, against 50 mV. The specification sets no offset limit. The stretch
+row output_offset bounds it at 20 mV, 5% of the 400 mV differential peak
+(finding 3.10). The table below comes from the run of ``bash .ci/run``
+(extracted core).
 
-.. list-table::
-   :header-rows: 1
+.. code-block:: text
 
-   * - Corner
-     - CM error, matched, schematic (mV)
-     - CM error, worst of 20, extracted (mV)
-     - Offset, worst of 20, extracted (mV)
-   * - tt
-     - 7.4
-     - 17.9
-     - 16.7
-   * - ss_cold
-     - 4.4
-     - 24.3
-     - 16.4
-   * - ff_hot
-     - 16.4
-     - 26.0
-     - 17.0
+   corner    CM error, worst of 20 mV    offset, worst of 20 mV
+   tt                 25.3                      25.7
+   ss_cold            40.7                      25.8
+   ff_hot             23.1                      25.4
 
-The schematic core gave a worst offset of 30 to 31 mV. The extracted core
-draws a mismatch for every finger, so its offset is lower.
+The first cut read 17.9 to 26.0 mV of common-mode error and 16.4 to 17.0 mV
+of offset. The resized core's input pair is 3.5/1 against 4.5/1, and its
+diode and loads are lvt devices at 1 um, so both spread more. The offset
+misses its 20 mV bound and stands in signoff/pending.
 
 2.9 Crossings
 -------------
