@@ -14,8 +14,8 @@ vsign sign 0 dc 0.9 ac -0.5 sin(0.9 -0.05 100k)
 
 * uic starts every node at 0 V with the supply, with no operating point.
 * The record is the last 3 periods, 205 to 235 us. It opens after the clean
-* bias is up at ss_cold (152 us) and the ramp has ended, and it closes before
-* a bias without its start-up device starts from leakage at ff_hot (258 us).
+* bias is up at ss_cold (157 us) and the ramp has ended, and it closes before
+* a bias without its start-up device starts from leakage at ff_hot (487 us).
 .control
 set num_threads=1
 save v(outp) v(outn) v(sigp) v(sign)

@@ -237,26 +237,26 @@ ramp, and the supply current when it reaches 90% of its value at 200 us.
      - Clean supply current (us)
      - Without start-up device (us)
    * - tt
-     - 133
-     - 156
+     - 142
+     - 161
      - none by 500
    * - ss_cold
-     - 152
-     - 174
+     - 157
+     - 177
      - none by 500
    * - ff_hot
-     - 120
-     - 144
-     - 258
+     - 133
+     - 152
+     - 487
 
-The record opens 31 us after the slowest clean start and closes 23 us before
-the leakage start. A bias resistor 10% shorter or longer moved these times
-by less than 1 us. At ff_hot_lv and ff_hot_rchigh (1.62 V, 85 C) the faulty
-bias starts later, at 330 us. The tone measurement prints pass_db as -200 dB
+The times are those of the resized core and the bias with 2.5/6 multiplier
+devices (section 2.4), measured again after the change. The record opens 28
+us after the slowest clean start and closes 252 us before the leakage
+start, which the longer devices delay from the first cut's 258 us. The tone measurement prints pass_db as -200 dB
 when the output tone lies below the resolution of the record. The planted
-start-up fault (``signoff run signoff/filter.toml``, extracted core) reads
--83.5 to -134.9 dB over the three corners, so it fails the startup row by
-value at every corner.
+start-up fault (``signoff run signoff/filter.toml`` in ``bash .ci/run``,
+extracted core) reads -66.0 to -122.4 dB over the three corners, so it
+fails the startup row by value at every corner.
 
 2.7 Node swing and common-mode step
 -----------------------------------
