@@ -252,8 +252,9 @@ ramp, and the supply current when it reaches 90% of its value at 200 us.
 The times are those of the resized core and the bias with 2.5/6 multiplier
 devices (section 2.4), measured again after the change. The record opens 28
 us after the slowest clean start and closes 252 us before the leakage
-start, which the longer devices delay from the first cut's 258 us. The tone measurement prints pass_db as -200 dB
-when the output tone lies below the resolution of the record. The planted
+start, which the longer devices delay from the first cut's 258 us. The
+tone measurement prints pass_db as -200 dB when the output tone lies below
+the resolution of the record. The planted
 start-up fault (``signoff run signoff/filter.toml`` in ``bash .ci/run``,
 extracted core) reads -66.0 to -122.4 dB over the three corners, so it
 fails the startup row by value at every corner.
