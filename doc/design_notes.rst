@@ -29,9 +29,10 @@ on the schematic at tt and checked at ss_cold and ff_hot.
        for a common-centroid layout
    * - Triode devices
      - nfet_01v8_lvt
-     - 2 x 1.89/4, one device per input
-     - ratio 0.135 to the input pair for the lowest worst filter HD3 over
-       amplitude, L = 4 halves the kit model's kink (section 2.16)
+     - 2 x 1.96/4, one device per input
+     - ratio 0.14 to the input pair for the lowest worst filter HD3 over
+       amplitude at codes 6 and 7, L = 4 halves the kit model's kink
+       (section 2.16)
    * - Tails
      - nfet_01v8
      - 144/4, 9 fingers
@@ -262,11 +263,12 @@ fails the startup row by value at every corner.
 2.7 Node swing and common-mode step
 -----------------------------------
 
-``make checks`` at tt, on the extracted core, drives 400 mVpp differential
-at 900 kHz. Node 1 swings 0.76, node 2 1.64 and the output 0.99 times the
-input, and the output HD3 there is -51.4 dBc. A 1 uA common-mode current
-step into both outputs at code 8 settles by 3.9 mV with 1.5% overshoot,
-which agrees with the 69 to 71 degrees that the cmfb bench reads at tt.
+``make checks`` at tt, on the extracted resized core, drives 400 mVpp
+differential at 900 kHz. Node 1 swings 0.64, node 2 1.42 and the output
+1.01 times the input, and the output HD3 there is -53.4 dBc. A 1 uA
+common-mode current step into both outputs at code 8 settles by 4.64 mV
+with 7.1% overshoot, a damping of 0.64 and about 64 degrees of margin,
+which agrees with the 66 to 75 degrees that the cmfb bench reads at tt.
 
 2.8 Output common mode and offset under mismatch
 ------------------------------------------------
