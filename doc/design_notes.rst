@@ -268,7 +268,7 @@ differential at 900 kHz. Node 1 swings 0.64, node 2 1.42 and the output
 1.01 times the input, and the output HD3 there is -53.4 dBc. A 1 uA
 common-mode current step into both outputs at code 8 settles by 4.64 mV
 with 7.1% overshoot, a damping of 0.64 and about 64 degrees of margin,
-which agrees with the 66 to 75 degrees that the cmfb bench reads at tt.
+which agrees with the 66 to 84 degrees that the cmfb bench reads at tt.
 
 2.8 Output common mode and offset under mismatch
 ------------------------------------------------
