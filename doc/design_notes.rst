@@ -890,12 +890,12 @@ of the repository holding those sizes. None of these copies is kept.
    also raised go to 2.56 uS (5.6% of G) against the 2% budget. At L = 1.5
    the load share fell from 5.8 to 2.3 and go to 1.36 uS, but the CMFB phase
    margin fell to 56 deg at ff_hot with the full grounded MIM, because the
-   cmi pole goes as Vsdsat / L^2. L = 1 keeps 60 deg with 8, 5.5 and 3 pF
-   of grounded MIM, and was taken (section 3.16).
+   cmi pole goes as Vsdsat / L^2. L = 1 keeps 60 deg with 8.5, 7 and 3.5 pF
+   of grounded MIM on the extracted core, and was taken (section 3.16).
 2. G. With F near 11 and the tails at L = 4 (16/4 fingers, a quarter of the
-   flicker noise), the filter's noise at tt came to 86 to 97 uVrms for G
-   from 46 to 55 uS, so G was not lowered below about 51 uS. The 80 uVrms
-   target was not reached (section 2.16.7).
+   flicker noise), the filter's noise at tt came to 86 to 103 uVrms for G
+   from 46 to 55 uS on the schematic, so G was not lowered below about 51
+   uS. The 80 uVrms target was not reached (section 2.16.7).
 3. Overdrive. At one G the overdrive rises with the tail current, and at one
    current it rises as the input devices narrow. The tails went from 8 to 9
    units (27 uA a side at tt) within the 0.90 mW target, and the input
