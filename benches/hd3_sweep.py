@@ -19,7 +19,9 @@ F0 = 100e3
 
 
 def deck(header, netlist, workdir):
-    lines = searched_filter("hd3 sweep of kgf_filter", header, netlist)
+    # the sources get a sine of zero amplitude, which each level alters
+    lines = [f"{line} sin(0.9 0 {F0:g})" if line.startswith(("vsigp ", "vsign ")) else line
+             for line in searched_filter("hd3 sweep of kgf_filter", header, netlist)]
     lines += [".control", "save v(outp) v(outn)"]
     for level in LEVELS_MVPP:
         side = level / 4e3
@@ -30,9 +32,6 @@ def deck(header, netlist, workdir):
             f"write {workdir}/hd3_{level}.raw v(outp) v(outn)",
         ]
     lines += [".endc", ".end"]
-    # the sources need a sine to alter
-    lines = [line.replace("ac 0.5", "ac 0.5 sin(0.9 0 100k)").replace("ac -0.5", "ac -0.5 sin(0.9 0 100k)")
-             for line in lines]
     return "\n".join(lines) + "\n"
 
 

@@ -17,8 +17,8 @@ def sweep_deck(tmp_path):
 
 def test_sources_carry_a_sine_to_alter(tmp_path):
     text = sweep_deck(tmp_path)
-    assert re.search(r"^vsigp sigp 0 dc 0\.9 ac 0\.5 sin\(0\.9 0 100k\)$", text, re.M)
-    assert re.search(r"^vsign sign 0 dc 0\.9 ac -0\.5 sin\(0\.9 0 100k\)$", text, re.M)
+    assert re.search(r"^vsigp sigp 0 dc 0\.9 ac 0\.5 sin\(0\.9 0 100000\)$", text, re.M)
+    assert re.search(r"^vsign sign 0 dc 0\.9 ac -0\.5 sin\(0\.9 0 100000\)$", text, re.M)
 
 
 def test_each_level_is_a_differential_pair_of_sides(tmp_path):
