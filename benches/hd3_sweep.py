@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import hd3  # noqa: E402
-from trim import run_deck, searched_filter  # noqa: E402
+from trim import run_deck, searched_filter, tone_steps, with_sine  # noqa: E402
 
 LEVELS_MVPP = (50, 100, 200, 400)       # differential peak to peak
 F0 = 100e3
@@ -20,17 +20,9 @@ F0 = 100e3
 
 def deck(header, netlist, workdir):
     # the sources get a sine of zero amplitude, which each level alters
-    lines = [f"{line} sin(0.9 0 {F0:g})" if line.startswith(("vsigp ", "vsign ")) else line
-             for line in searched_filter("hd3 sweep of kgf_filter", header, netlist)]
-    lines += [".control", "save v(outp) v(outn)"]
-    for level in LEVELS_MVPP:
-        side = level / 4e3
-        lines += [
-            f"alter @vsigp[sin] = [ 0.9 {side:g} {F0:g} ]",
-            f"alter @vsign[sin] = [ 0.9 {-side:g} {F0:g} ]",
-            "tran 10n 50u 0 10n",
-            f"write {workdir}/hd3_{level}.raw v(outp) v(outn)",
-        ]
+    lines = with_sine(searched_filter("hd3 sweep of kgf_filter", header, netlist), 0, F0)
+    peaks = {level: level / 4e3 for level in LEVELS_MVPP}
+    lines += [".control", *tone_steps(peaks, F0, lambda level: f"{workdir}/hd3_{level}.raw")]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

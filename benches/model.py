@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import hd3, rawfile, response  # noqa: E402
-from trim import run_deck, searched_filter  # noqa: E402
+from trim import run_deck, searched_filter, tone_steps, with_sine  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "kgf_gm.osdi"
 LADDER = ROOT / "spice" / "kgf_ladder.spice"
@@ -45,27 +45,12 @@ def simulate(workdir, name, text, needed):
 
 def tone_sources(lines):
     """Source lines with the 400 mVpp tone of hd3.sp added to the AC drive."""
-    sides = {"vsigp": 1, "vsign": -1}
-    result = []
-    for line in lines:
-        words = line.split()
-        if words and words[0] in sides:
-            line = f"{line} sin(0.9 {sides[words[0]] * TONES[400]:g} {F_TONE:g})"
-        result.append(line)
-    return result
+    return with_sine(lines, TONES[400], F_TONE)
 
 
 def transients(workdir, circuit):
     """One transient per amplitude, the tone set by alter between them."""
-    lines = ["save v(outp) v(outn)"]
-    for mvpp, peak in TONES.items():
-        lines += [
-            f"alter @vsigp[sin] = [ 0.9 {peak:g} {F_TONE:g} ]",
-            f"alter @vsign[sin] = [ 0.9 {-peak:g} {F_TONE:g} ]",
-            "tran 10n 50u 0 10n",
-            f"write {workdir}/{circuit}_tran{mvpp}.raw v(outp) v(outn)",
-        ]
-    return lines
+    return tone_steps(TONES, F_TONE, lambda mvpp: f"{workdir}/{circuit}_tran{mvpp}.raw")
 
 
 def transistor_deck(header, netlist, workdir):

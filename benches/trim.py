@@ -34,6 +34,31 @@ def searched_filter(title, header, netlist):
     ]
 
 
+def with_sine(lines, peak, freq):
+    """Source lines with a sine of peak a side on vsigp and vsign, in antiphase."""
+    sides = {"vsigp": 1, "vsign": -1}
+    result = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] in sides:
+            line = f"{line} sin(0.9 {sides[words[0]] * peak:g} {freq:g})"
+        result.append(line)
+    return result
+
+
+def tone_steps(peaks, freq, raw):
+    """One transient a tone, its peak a side set by alter; raw(label) names each file."""
+    lines = ["save v(outp) v(outn)"]
+    for label, peak in peaks.items():
+        lines += [
+            f"alter @vsigp[sin] = [ 0.9 {peak:g} {freq:g} ]",
+            f"alter @vsign[sin] = [ 0.9 {-peak:g} {freq:g} ]",
+            "tran 10n 50u 0 10n",
+            f"write {raw(label)} v(outp) v(outn)",
+        ]
+    return lines
+
+
 def deck(header, netlist, workdir):
     lines = searched_filter("trim search of kgf_filter", header, netlist) + [".control"]
     for name, temp in HELD:
