@@ -225,6 +225,13 @@ def run_bench(name, corner, netlist, control, tail=NOMINAL_TAIL, vd=0.0, amplitu
                                        control=control.replace("{raw}", str(OUT / name))))
 
 
+def static_hd3(vd, current, peak):
+    """HD3 in dBc of a static curve driven by a sine of the given peak."""
+    theta = np.linspace(0, 2 * math.pi, 1024, endpoint=False)
+    spectrum = np.fft.rfft(np.interp(peak * np.sin(theta), vd, current))
+    return 20 * math.log10(abs(spectrum[3]) / abs(spectrum[1]))
+
+
 # ---- flatness of Gm against the triode ratio and wiring
 def flat():
     control = """dc vd -0.4 0.4 0.005
@@ -245,10 +252,7 @@ write {raw}.raw icore
         gm = np.gradient(current, vd)
         g0 = gm[len(vd) // 2]
         # HD3 of the core at 0.2 V peak differential, from the static curve
-        theta = np.linspace(0, 2 * math.pi, 1024, endpoint=False)
-        spectrum = np.fft.rfft(np.interp(0.2 * np.sin(theta), vd, current))
-        hd3 = 20 * math.log10(abs(spectrum[3]) / abs(spectrum[1]))
-        return wiring, ratio, vd, gm / g0, g0, hd3
+        return wiring, ratio, vd, gm / g0, g0, static_hd3(vd, current, 0.2)
 
     with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(one, cases))
@@ -398,8 +402,6 @@ def triode_centre(corner):
 
 def kink():
     triode = triode_device()
-    for corner in CORNERS:
-        corner_header(corner)
     centres = {corner: triode_centre(corner) for corner in CORNERS}
     cases = []
     for corner in CORNERS:
@@ -436,19 +438,13 @@ def kink_core():
 let icore = (i(eop) - i(eon))/2
 write {raw}.raw icore
 """
-    for corner in CORNERS:
-        corner_header(corner)
 
     def one(corner):
         name = f"kink_core_{corner}"
         run_bench(name, corner, NETLIST, control)
         vd, current = sweep_curve(OUT / f"{name}.raw")
         g, jump = kink_fit(vd, current)
-        theta = np.linspace(0, 2 * math.pi, 1024, endpoint=False)
-        hd3 = []
-        for amplitude in KINK_AMPLITUDES:
-            spectrum = np.fft.rfft(np.interp(amplitude * np.sin(theta), vd, current))
-            hd3.append(20 * math.log10(abs(spectrum[3]) / abs(spectrum[1])))
+        hd3 = [static_hd3(vd, current, amplitude) for amplitude in KINK_AMPLITUDES]
         return corner, g, jump / g, hd3
 
     with ThreadPoolExecutor(2) as pool:
@@ -541,8 +537,9 @@ def overdrive():
         path.write_text(text)
         return path
 
-    static = """op
-let vov = @m.xdut.xgm.xm1a.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xdut.xgm.xm1a.msky130_fd_pr__nfet_01v8_lvt[vth]
+    tail_device = next(device for device in devices if role(device) == "tail")
+    static = f"""op
+let vov = {pair.vector}[vgs] - {pair.vector}[vth]
 let core_uw = -i(vdd)*v(vdd)*1e6
 print vov core_uw
 noise v(sense) vd lin 3 90k 110k
@@ -551,9 +548,9 @@ let input_density = inoise_spectrum[1]^2
 print input_density
 dc vd -0.3 0.3 0.0005
 let icore = (i(eop) - i(eon))/2
-write {raw}.raw icore
+write {{raw}}.raw icore
 """
-    tail = f"let tail_margin = (@m.xdut.xgm.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xmt1.msky130_fd_pr__nfet_01v8[vdsat])*1000"
+    tail = f"let tail_margin = ({tail_device.vector}[vds] - {tail_device.vector}[vdsat])*1000"
 
     def one(width):
         netlist = variant(width)
@@ -563,10 +560,7 @@ write {raw}.raw icore
         vd, current = plot.scale().real, plot.vector("icore").real
         middle = int(np.argmin(abs(vd)))
         g = (current[middle + 1] - current[middle - 1]) / (vd[middle + 1] - vd[middle - 1])
-        theta = np.linspace(0, 2 * math.pi, 1024, endpoint=False)
-        worst = max(20 * math.log10(abs(spectrum[3]) / abs(spectrum[1]))
-                    for spectrum in (np.fft.rfft(np.interp(peak * np.sin(theta), vd, current))
-                                     for peak in (0.025, 0.05, 0.1, 0.2)))
+        worst = max(static_hd3(vd, current, peak) for peak in (0.025, 0.05, 0.1, 0.2))
         factor = figures["input_density"] * g / (4 * BOLTZMANN * 300.15)
         margin = run_bench(f"{name}_ss_cold", "ss_cold", netlist, f"op\n{tail}\nprint tail_margin", vd=-0.2)
         return width, figures["vov"], g, worst, factor, figures["core_uw"], margin["tail_margin"]
