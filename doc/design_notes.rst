@@ -1297,3 +1297,12 @@ the passband gain off by -1.34 dB at ff_hot_rchigh and -0.53 dB at fs_lv
 about 0.3 dB of it on the schematic, but move the HD3 at 400 mVpp and the
 CMFB margin, so the ratio and the MIM would have to be found again. That is
 left for the next work and stands in signoff/pending.
+
+3.23 Block benches racing on a corner header again
+--------------------------------------------------
+
+With the new steps, ``make blocks`` once failed in flat with an unknown kit
+subcircuit: two threads of one step asked for the tt header at the same
+moment, the cache had no entry yet, and one of them read the file while the
+other was writing it. main() now writes every corner's header before any
+step starts its threads.

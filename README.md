@@ -92,7 +92,7 @@ which CI prints, also lists the stretch targets that are missed (noise,
 offset), the ladder's MIM area (34,428 um2 against a 30,000 um2 target)
 and the cases that the corner crossings outside CI found (design notes,
 sections 2.5 and 2.9). On the transistors at tt the filter's dynamic range
-against a 10-bit ADC is 62.8 dB (`make records`).
+against a 10-bit ADC is 62.8 dB (`make records`, transistors, core extracted).
 
 ## 4. Build and test
 
