@@ -4,7 +4,7 @@
 
 XSCHEM_RC   := xschem/xschemrc
 NETLIST_DIR := build/netlist
-CELLS       := kgf_core kgf_bias kgf_trim_dac
+CELLS       := kgf_core kgf_core_t1 kgf_core_t3 kgf_bias kgf_trim_dac
 NETLISTS    := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 BENCHES     := trim function hd3 noise psrr cmfb startup power outcm model
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -7,8 +7,8 @@ vdd vdd 0 {vdd}
 vcm vcm 0 0.9
 .include benches/include/trim_pins.inc
 xbias iref vdd 0 kgf_bias
-xdac iref trim0 trim1 trim2 trim3 vtail vtail_t1 vtail_t3 vbias vdd 0 kgf_trim_dac
-xladder inp inn outp outn vcm vtail vtail_t1 vtail_t3 vbias
+xdac iref trim0 trim1 trim2 trim3 vtail vbias vdd 0 kgf_trim_dac
+xladder inp inn outp outn vcm vtail vbias
 + cmo1 cmi1 cmo2 cmi2 cmo3 cmi3 vdd 0 kgf_ladder
 rsp vcm inp 1k
 rsn vcm inn 1k

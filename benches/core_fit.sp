@@ -15,7 +15,7 @@ vtrim1 trim1 vdd 0
 vtrim2 trim2 vdd 0
 vtrim3 trim3 0 0
 xbias iref vdd 0 kgf_bias
-xdac iref trim0 trim1 trim2 trim3 vtail vtail_t1 vtail_t3 vbias vdd 0 kgf_trim_dac
+xdac iref trim0 trim1 trim2 trim3 vtail vbias vdd 0 kgf_trim_dac
 
 .control
 setcs core_raw = build/fit/core_sweep.raw

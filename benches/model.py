@@ -22,8 +22,8 @@ OSDI = ROOT / "build" / "model" / "kgf_gm.osdi"
 LADDER = ROOT / "spice" / "kgf_ladder.spice"
 CELLS = ROOT / "benches" / "include" / "core_cells.inc"
 
-# Each core's role follows from the tail line it runs on.
-ROLES = {"vtail": "sig", "vtail_t1": "t1", "vtail_t3": "t3"}
+# Each core's role follows from its cell.
+ROLES = {"kgf_core": "sig", "kgf_core_t1": "t1", "kgf_core_t3": "t3"}
 FIGURE_SUFFIX = {"sig": "", "t1": "_t1", "t3": "_t3"}
 CARD_KEYS = ("g", "gk", "g3", "g5", "go", "cin", "cout")
 
@@ -84,7 +84,7 @@ def cores_deck(header, netlist, code, workdir):
         lines.append(f"vtrim{bit} trim{bit} {level} 0")
     lines += [
         "xbias iref vdd 0 kgf_bias",
-        "xdac iref trim0 trim1 trim2 trim3 vtail vtail_t1 vtail_t3 vbias vdd 0 kgf_trim_dac",
+        "xdac iref trim0 trim1 trim2 trim3 vtail vbias vdd 0 kgf_trim_dac",
         ".control",
         f"setcs core_raw = {workdir}/cores.raw",
         ".endc",
@@ -166,18 +166,18 @@ def mismatch(fitted, refit):
 # ---- model cores in place of kgf_core -------------------------------------------
 
 def modelled(text, old=None, new=None):
-    """Text with each kgf_core instance replaced by the model core of its role."""
+    """Text with each core instance replaced by the model core of its role."""
     lines, count = [], 0
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 13 and words[0][0] in "xX" and words[-1] == "kgf_core":
-            if words[6] not in ROLES:
-                raise SystemExit(f"model.py: no model role for tail line {words[6]}")
-            words[-1] = f"kgf_model_{ROLES[words[6]]}"
+        if len(words) == 13 and words[0][0] in "xX" and words[-1].startswith("kgf_core"):
+            if words[-1] not in ROLES:
+                raise SystemExit(f"model.py: no model role for cell {words[-1]}")
+            words[-1] = f"kgf_model_{ROLES[words[-1]]}"
             line, count = " ".join(words), count + 1
         lines.append(line)
     if count == 0:
-        raise SystemExit("model.py: no kgf_core instance to replace")
+        raise SystemExit("model.py: no core instance to replace")
     text = "\n".join(lines) + "\n"
     if old:
         text = re.sub(rf"^(\.(subckt|ends) ){old}\b", rf"\g<1>{new}", text, flags=re.M)
@@ -210,7 +210,7 @@ def ladder_harness(source_lines):
         *source_lines,
         "rsp sigp inp 1k",
         "rsn sign inn 1k",
-        "xladder inp inn outp outn vcm vtail vtail_t1 vtail_t3 vbias",
+        "xladder inp inn outp outn vcm vtail vbias",
         "+ cm1 cm1 cm2 cm2 cm3 cm3 vdd 0 kgf_ladder_model",
         "xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21",
         "xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21",

@@ -6,7 +6,7 @@
 
 .subckt kgf_filter inp inn outp outn vcm trim0 trim1 trim2 trim3 vdd vss
 xbias iref vdd vss kgf_bias
-xdac iref trim0 trim1 trim2 trim3 vtail vtail_t1 vtail_t3 vbias vdd vss kgf_trim_dac
-xladder inp inn outp outn vcm vtail vtail_t1 vtail_t3 vbias
+xdac iref trim0 trim1 trim2 trim3 vtail vbias vdd vss kgf_trim_dac
+xladder inp inn outp outn vcm vtail vbias
 + cm1 cm1 cm2 cm2 cm3 cm3 vdd vss kgf_ladder
 .ends kgf_filter

@@ -4,17 +4,16 @@
 * Hand-written. Element values come from kgf_ladder_params.spice, which the
 * ladder fit writes; the including deck reads that file first.
 
-.subckt kgf_ladder inp inn outp outn vcm vtail vtail_t1 vtail_t3 vbias
+.subckt kgf_ladder inp inn outp outn vcm vtail vbias
 + cmo1 cmi1 cmo2 cmi2 cmo3 cmi3 vdd vss
 
-* The terminations run their CMFB tails from their own lines too, so every
-* core's load and tail currents stay in the same ratio and the output common
-* mode does not move with the termination currents.
+* The terminations t1 and t3 are the core scaled by Gt1/G and Gt3/G, on the
+* signal tail line, so their G ratio is set by geometry at every corner.
 
 * ---- node 1: input pair of cores (2G), termination t1, feedback from node 2
 xin1 inp inn n1p n1n vcm vtail vbias cmo1 cmi1 vdd vss kgf_core
 xin2 inp inn n1p n1n vcm vtail vbias cmo1 cmi1 vdd vss kgf_core
-xt1 n1n n1p n1p n1n vcm vtail_t1 vtail_t1 cmo1 cmi1 vdd vss kgf_core
+xt1 n1n n1p n1p n1n vcm vtail vbias cmo1 cmi1 vdd vss kgf_core_t1
 x21 n2n n2p n1p n1n vcm vtail vbias cmo1 cmi1 vdd vss kgf_core
 
 * ---- node 2: forward from node 1, feedback from node 3
@@ -23,7 +22,7 @@ x32 outn outp n2p n2n vcm vtail vbias cmo2 cmi2 vdd vss kgf_core
 
 * ---- node 3: forward from node 2, termination t3
 x23 n2p n2n outp outn vcm vtail vbias cmo3 cmi3 vdd vss kgf_core
-xt3 outn outp outp outn vcm vtail_t3 vtail_t3 cmo3 cmi3 vdd vss kgf_core
+xt3 outn outp outp outn vcm vtail vbias cmo3 cmi3 vdd vss kgf_core_t3
 
 * ---- integrating capacitors
 * Each floating bank is two halves with their bottom plates on opposite

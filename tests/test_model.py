@@ -158,7 +158,7 @@ def test_transients_run_each_amplitude_in_antiphase(tmp_path):
         assert f"write {tmp_path}/model_tran{mvpp}.raw v(outp) v(outn)" in lines
 
 
-def test_modelled_ladder_takes_each_role_from_its_tail():
+def test_modelled_ladder_takes_each_role_from_its_cell():
     text = model.modelled(model.LADDER.read_text(), "kgf_ladder", "kgf_ladder_model")
     cores = {line.split()[0]: line.split()[-1] for line in text.splitlines()
              if line.split() and line.split()[-1].startswith("kgf_model_")}
@@ -171,12 +171,12 @@ def test_modelled_ladder_takes_each_role_from_its_tail():
     assert " kgf_core" not in text
 
 
-def test_modelled_refuses_an_unknown_tail():
-    line = "xbad a b c d vcm vtail_x vbias cmo cmi vdd vss kgf_core\n"
+def test_modelled_refuses_an_unknown_core_cell():
+    line = "xbad a b c d vcm vtail vbias cmo cmi vdd vss kgf_core_t2\n"
     with pytest.raises(SystemExit, match="no model role"):
         model.modelled(line)
 
 
 def test_modelled_refuses_text_without_cores():
-    with pytest.raises(SystemExit, match="no kgf_core"):
+    with pytest.raises(SystemExit, match="no core instance"):
         model.modelled("r1 a b 1k\n")

@@ -15,11 +15,9 @@ C {devices/iopin.sym} -420 -340 0 0 {name=p3 lab=trim1}
 C {devices/iopin.sym} -420 -310 0 0 {name=p4 lab=trim2}
 C {devices/iopin.sym} -420 -280 0 0 {name=p5 lab=trim3}
 C {devices/iopin.sym} -420 -250 0 0 {name=p6 lab=vtail}
-C {devices/iopin.sym} -420 -220 0 0 {name=p7 lab=vtail_t1}
-C {devices/iopin.sym} -420 -190 0 0 {name=p8 lab=vtail_t3}
-C {devices/iopin.sym} -420 -160 0 0 {name=p9 lab=vbias}
-C {devices/iopin.sym} -420 -130 0 0 {name=p10 lab=vdd}
-C {devices/iopin.sym} -420 -100 0 0 {name=p11 lab=vss}
+C {devices/iopin.sym} -420 -160 0 0 {name=p7 lab=vbias}
+C {devices/iopin.sym} -420 -130 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -420 -100 0 0 {name=p9 lab=vss}
 
 T {Summing mirror and outputs} 160 -460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=MPSUM[1:0] L=3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -40,23 +38,6 @@ T {Output units, L=3 inside the 2 to 4 um bin.
 The copy runs 2% high at tt, because the
 copies see more Vds than their diodes.} 360 -250 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MPT1 L=3 W="\{4*kgf_rt1\}" nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -330 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l10 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l11 sig_type=std_logic lab=vtail_t1}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l12 sig_type=std_logic lab=vdd}
-
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MPT3 L=3 W="\{4*kgf_rt3\}" nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -330 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l14 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 820 -270 0 1 {name=l15 sig_type=std_logic lab=vtail_t3}
-C {devices/lab_pin.sym} 820 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {kgf_rt1 and kgf_rt3 come from the ladder
-parameters. W stays inside the 3 to 5 um
-model bin for fractions from 0.75 to 1.
-The copy reads 0.865 at 0.85 and 0.91 at 0.9
-(narrow-width effect).} 560 -420 0 0 0.2 0.2 {}
-
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MPCM L=3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l18 sig_type=std_logic lab=sum}
@@ -70,27 +51,15 @@ C {devices/lab_pin.sym} 380 -160 0 0 {name=l22 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -160 0 1 {name=l24 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=MNT1 L=4 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -190 0 1 {name=l25 sig_type=std_logic lab=vtail_t1}
-C {devices/lab_pin.sym} 580 -160 0 0 {name=l26 sig_type=std_logic lab=vtail_t1}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 -160 0 1 {name=l28 sig_type=std_logic lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 800 -160 0 0 {name=MNT3 L=4 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -190 0 1 {name=l29 sig_type=std_logic lab=vtail_t3}
-C {devices/lab_pin.sym} 780 -160 0 0 {name=l30 sig_type=std_logic lab=vtail_t3}
-C {devices/lab_pin.sym} 820 -130 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 -160 0 1 {name=l32 sig_type=std_logic lab=vss}
-
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -160 0 0 {name=MNCM L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -190 0 1 {name=l33 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 980 -160 0 0 {name=l34 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -160 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {Each output diode of a signal or termination
-line is one tail unit (W=16 L=4), so a core tail
-of 9 units copies 9x. The CMFB line keeps the
-4/2 unit of the CMFB tails.} 440 -120 0 0 0.2 0.2 {}
+T {The tail line's diode is one tail unit (W=16 L=4),
+so a core tail of 9 units copies 9x and the scaled
+terminations copy their own finger counts. The CMFB
+line keeps the 4/2 unit of the CMFB tails.} 440 -120 0 0 0.2 0.2 {}
 
 T {Bit switches} 160 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MSWBASE L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

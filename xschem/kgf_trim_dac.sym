@@ -33,12 +33,6 @@ T {trim3} -75 54 0 0 0.2 0.2 {}
 B 5 97.5 -82.5 102.5 -77.5 {name=vtail dir=inout}
 L 4 80 -80 100 -80 {}
 T {vtail} 75 -86 0 1 0.2 0.2 {}
-B 5 97.5 -42.5 102.5 -37.5 {name=vtail_t1 dir=inout}
-L 4 80 -40 100 -40 {}
-T {vtail_t1} 75 -46 0 1 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=vtail_t3 dir=inout}
-L 4 80 0 100 0 {}
-T {vtail_t3} 75 -6 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=vbias dir=inout}
 L 4 80 40 100 40 {}
 T {vbias} 75 34 0 1 0.2 0.2 {}

@@ -2,7 +2,7 @@
 # ============================================================================
 # symbol.py : box symbols of the core's cells
 # ============================================================================
-"""Write the plain box symbols of kgf_transconductor, kgf_cmfb and kgf_core.
+"""Write the box symbols of kgf_transconductor, kgf_cmfb, kgf_core and their scaled copies.
 
 Pins are inout, in the order of the cell's .subckt line. Usage: symbol.py
 """
@@ -14,6 +14,10 @@ SYMBOLS = {
     "kgf_cmfb": ("outp", "outn", "vcm", "cmo", "vbias", "vdd", "vss"),
     "kgf_core": ("inp", "inn", "outp", "outn", "vcm", "vtail", "vbias", "cmo", "cmi", "vdd", "vss"),
 }
+# The terminations are scaled copies with the same ports.
+for base in ("kgf_transconductor", "kgf_cmfb", "kgf_core"):
+    for cell in ("t1", "t3"):
+        SYMBOLS[f"{base}_{cell}"] = SYMBOLS[base]
 PITCH = 20
 
 

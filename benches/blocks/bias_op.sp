@@ -6,7 +6,6 @@ kgf_bias operating point
 .include build/blocks/tt.spice
 .include build/netlist/kgf_bias.spice
 .include build/netlist/kgf_trim_dac.spice
-.param kgf_rt1=0.9 kgf_rt3=0.9
 
 * ---------------------------------------------------------------------------
 * Bias loaded by the DAC at code 8
@@ -14,7 +13,7 @@ kgf_bias operating point
 vsupply vdd 0 {vdd}
 xbias iref_out vdd 0 kgf_bias
 vmeas iref_out iref 0
-xdac iref trim0 trim1 trim2 trim3 vtail vtail_t1 vtail_t3 vbias vdd 0 kgf_trim_dac
+xdac iref trim0 trim1 trim2 trim3 vtail vbias vdd 0 kgf_trim_dac
 
 rtrim0 trim0 0 10k
 rtrim1 trim1 0 10k

@@ -6,7 +6,6 @@ kgf_bias start-up from a slow supply ramp
 .include build/blocks/tt.spice
 .include build/netlist/kgf_bias.spice
 .include build/netlist/kgf_trim_dac.spice
-.param kgf_rt1=0.9 kgf_rt3=0.9
 
 * gmin at 1e-15 keeps solver conductances from feeding the loop, so only the
 * start-up device can bring the bias up.
@@ -18,7 +17,7 @@ kgf_bias start-up from a slow supply ramp
 vsupply vdd 0 pwl(0 0 200u {vdd})
 xbias iref_out vdd 0 kgf_bias
 vmeas iref_out iref 0
-xdac iref trim0 trim1 trim2 trim3 vtail vtail_t1 vtail_t3 vbias vdd 0 kgf_trim_dac
+xdac iref trim0 trim1 trim2 trim3 vtail vbias vdd 0 kgf_trim_dac
 
 rtrim0 trim0 0 10k
 rtrim1 trim1 0 10k

@@ -6,7 +6,6 @@ kgf_trim_dac code sweep into a tail of 9 units
 .include build/blocks/tt.spice
 .include build/netlist/kgf_bias.spice
 .include build/netlist/kgf_trim_dac.spice
-.param kgf_rt1=0.9 kgf_rt3=0.9
 .csparam vdd_nom={vdd}
 
 * ---------------------------------------------------------------------------
@@ -15,7 +14,7 @@ kgf_trim_dac code sweep into a tail of 9 units
 vsupply vdd 0 {vdd}
 xbias iref_out vdd 0 kgf_bias
 vmeas iref_out iref 0
-xdac iref trim0 trim1 trim2 trim3 vtail vtail_t1 vtail_t3 vbias vdd 0 kgf_trim_dac
+xdac iref trim0 trim1 trim2 trim3 vtail vbias vdd 0 kgf_trim_dac
 
 vbit0 drive0 0 0
 vbit1 drive1 0 0
@@ -59,12 +58,8 @@ xtail_lo9 tail_lo vtail 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.6
 * ---------------------------------------------------------------------------
 vdrain_unit unit_d 0 0.3
 vunit_tail unit_d unit_tail 0
-vunit_t1 unit_d unit_t1 0
-vunit_t3 unit_d unit_t3 0
 vunit_cm unit_d unit_cm 0
 xunit_tail unit_tail vtail 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-xunit_t1 unit_t1 vtail_t1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-xunit_t3 unit_t3 vtail_t3 0 0 sky130_fd_pr__nfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 xunit_cm unit_cm vbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 
 .control
@@ -106,8 +101,6 @@ while code < 16
     set iref_code8 = $&i(vmeas)
     set supply_code8 = $&i(vsupply)
     set unit_tail = $&i(vunit_tail)
-    set unit_t1 = $&i(vunit_t1)
-    set unit_t3 = $&i(vunit_t3)
     set unit_cm = $&i(vunit_cm)
   end
   if code eq 15
@@ -125,12 +118,8 @@ print range_15_0
 let iref_code8 = $iref_code8
 let supply_code8 = -$supply_code8
 let unit_tail = $unit_tail
-let unit_t1 = $unit_t1
-let unit_t3 = $unit_t3
 let unit_cm = $unit_cm
-let ratio_t1 = unit_t1 / unit_tail
-let ratio_t3 = unit_t3 / unit_tail
 let ratio_cm = unit_cm / unit_tail
-print iref_code8 supply_code8 unit_tail unit_t1 unit_t3 unit_cm ratio_t1 ratio_t3 ratio_cm
+print iref_code8 supply_code8 unit_tail unit_cm ratio_cm
 .endc
 .end

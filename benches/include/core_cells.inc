@@ -1,7 +1,7 @@
 * ============================================================================
 * core_cells.inc : signal, t1 and t3 cores on held outputs
 * ============================================================================
-* Needs kgf_core, vdd, vcm and the tail lines vtail, vtail_t1, vtail_t3 and
+* Needs kgf_core, kgf_core_t1, kgf_core_t3, vdd, vcm and the lines vtail and
 * vbias. The caller sets the variable core_raw to the file that receives the
 * wide differential sweep, with setcs, because set lowercases the path.
 
@@ -32,10 +32,10 @@ e1sn t1nx t1n x_ac 0 -0.5
 e3sp t3px t3p x_ac 0 0.5
 e3sn t3nx t3n x_ac 0 -0.5
 
-* ---- the three cores, each on its own tail line
+* ---- the signal core and the two scaled terminations, on one tail line
 xsig inp_s inn spx snx vcm vtail vbias cms cms vdd 0 kgf_core
-xt1 inp_1 inn t1px t1nx vcm vtail_t1 vtail_t1 cm1 cm1 vdd 0 kgf_core
-xt3 inp_3 inn t3px t3nx vcm vtail_t3 vtail_t3 cm3 cm3 vdd 0 kgf_core
+xt1 inp_1 inn t1px t1nx vcm vtail vbias cm1 cm1 vdd 0 kgf_core_t1
+xt3 inp_3 inn t3px t3nx vcm vtail vbias cm3 cm3 vdd 0 kgf_core_t3
 
 .control
 * ---- G of each core, from a 20 mV differential sweep
