@@ -10,7 +10,12 @@ BENCHES     := trim function hd3 noise psrr cmfb startup power outcm model
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
 PYTHON      ?= python3
-FIT_CORE    ?= build/extracted/kgf_core.spice
+CORE_CELLS  := kgf_core kgf_core_t1 kgf_core_t3
+EXTRACTED   := $(CORE_CELLS:%=build/extracted/%.spice)
+# Trim codes that the trim bench picks at each corner and crossing; the fit
+# centres the 100 kHz gain on the corners and tabulates the crossings.
+FIT_CODES     ?= tt=6,ss_cold=14,ff_hot=1,ss_cold_rclow=1,ff_hot_rchigh=15
+FIT_CROSSINGS ?= ss_cold_hv=13,ff_hot_lv=1,sf_lv=7,fs_lv=7,ff_cold_rclow=1
 export HOME ?= /tmp
 
 # Own ngspice runs read the sign-off's .spiceinit, so every bench sees the
@@ -38,12 +43,12 @@ build/model/kgf_gm.osdi: model/kgf_gm.va
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
-# ---- ladder fit from the core bench at typical, on the extracted core
-build/extracted/kgf_core.spice: layout netlist
-	signoff extract signoff/core.toml kgf_core
+# ---- ladder fit from the core bench, on the extracted cores
+build/extracted/%.spice: layout netlist
+	signoff extract signoff/core.toml $*
 
-fit: netlist build/extracted/kgf_core.spice
-	$(PYTHON) design/ladder_fit.py --core $(FIT_CORE)
+fit: netlist $(EXTRACTED)
+	$(PYTHON) design/ladder_fit.py --codes $(FIT_CODES) --crossings $(FIT_CROSSINGS)
 
 # ---- main benches at one corner, results table
 # Every bench runs, then the target fails if any of them missed a row or

@@ -10,8 +10,9 @@ T {every device of kgf_transconductor scaled by Gt3/G = 0.39 at its length, so t
 at the signal core's current density, overdrive and G-I law on the signal tail line} -420 -520 0 0 0.2 0.2 {}
 T {input pair: 0.39 of two fingers a side is under one finger, so two units a side
 stay, in ABBA, at 0.39 of the width} -60 -120 0 0 0.2 0.2 {}
-T {triode devices: two fingers per input at 0.39 of the width (0.77/4, over the
-0.42 um lvt minimum)} -60 200 0 0 0.2 0.2 {}
+T {triode devices: one 1.53/4 finger per input, 0.39 of the core's two. Two 0.77 um
+fingers a side let Gt3/G spread 5.3% over the five corners (narrow-width bins),
+one finger 1.5%} -60 200 0 0 0.2 0.2 {}
 T {tails: 4 fingers of 14.1/4, nearest finger count to 9 x 0.39 of the 16/4 unit,
 width trimmed to the ratio} 380 200 0 0 0.2 0.2 {}
 T {loads: 3 fingers of 1.76/1 lvt. W = 5.28 nf = 3 checked alone against nf = 1
@@ -44,26 +45,16 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=s2}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 300 0 0 {name=M3A L=4 W=0.77 nf=1 mult=1 ad=0.2233 as=0.2233 pd=2.12 ps=2.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 300 0 0 {name=M3A L=4 W=1.53 nf=1 mult=1 ad=0.4437 as=0.4437 pd=3.64 ps=3.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 270 0 0 {name=lt17 lab=s1}
 C {devices/lab_pin.sym} -120 300 0 0 {name=lt18 lab=inp}
 C {devices/lab_pin.sym} -80 330 0 0 {name=lt19 lab=s2}
 C {devices/lab_pin.sym} -80 300 0 0 {name=lt20 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3B L=4 W=0.77 nf=1 mult=1 ad=0.2233 as=0.2233 pd=2.12 ps=2.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 0 {name=lt21 lab=s1}
-C {devices/lab_pin.sym} -20 300 0 0 {name=lt22 lab=inp}
-C {devices/lab_pin.sym} 20 330 0 0 {name=lt23 lab=s2}
-C {devices/lab_pin.sym} 20 300 0 0 {name=lt24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=M4A L=4 W=0.77 nf=1 mult=1 ad=0.2233 as=0.2233 pd=2.12 ps=2.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=M4A L=4 W=1.53 nf=1 mult=1 ad=0.4437 as=0.4437 pd=3.64 ps=3.64 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 0 {name=lt25 lab=s2}
 C {devices/lab_pin.sym} 80 300 0 0 {name=lt26 lab=inn}
 C {devices/lab_pin.sym} 120 330 0 0 {name=lt27 lab=s1}
 C {devices/lab_pin.sym} 120 300 0 0 {name=lt28 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M4B L=4 W=0.77 nf=1 mult=1 ad=0.2233 as=0.2233 pd=2.12 ps=2.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 0 {name=lt29 lab=s2}
-C {devices/lab_pin.sym} 180 300 0 0 {name=lt30 lab=inn}
-C {devices/lab_pin.sym} 220 330 0 0 {name=lt31 lab=s1}
-C {devices/lab_pin.sym} 220 300 0 0 {name=lt32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MT1 L=4 W=56.4 nf=4 mult=1 ad=8.178 as=8.178 pd=57.56 ps=57.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l25 lab=s1}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l26 lab=vtail}
