@@ -28,7 +28,7 @@ C2 = 0.994102
 F_EDGE = 0.988e6
 
 # ---- fixed parts of each node, per side
-C_GROUNDED = (8.5e-12, 7e-12, 3.5e-12)     # CMFB compensation, counted differentially
+C_GROUNDED = (28e-12, 14e-12, 8e-12)       # CMFB compensation, counted differentially
 
 # ---- wiring between the cores, per side
 # The eight drawn cores (54.8 um wide, inputs on the left edge, outputs and

@@ -1060,6 +1060,163 @@ the lvt loads at L = 1 leave the cmi pole lower than the plan assumed
 (section 2.16.6). The core area tripled, mostly in the tails.
 
 
+2.17 Loads for a flat output conductance
+----------------------------------------
+
+The DC gain of the lossy ladder falls by about 0.31 dB for each 1% of go/G,
+and with 9 x 1.5/1 lvt loads go/G rose to 5.6% at ff_hot_rchigh against
+3.7 to 3.9% elsewhere. There the low supply and the high code leave the
+loads at a Vsd of 0.72 V with a Vsdsat of 0.36 V, and the loads carry 78% of
+go. The loads are now 27 fingers of 1.5/1.5, sized at ff_hot_rchigh's
+current and 1.62 V, and the CMFB diode is 3 fingers of the same 1.5/1.5, a
+width ratio of 9. The terminations follow by finger count (t1: 36 x 1.485
+and a 4 x 1.485 diode, t3: 11 x 1.436 and one 1.755 finger), at L = 1.5.
+
+The step ``loads`` of ``make blocks`` (``python3 benches/core/core_blocks.py
+loads``) takes the corners from the lock and each corner's code from the
+trim bench on the schematics. It runs the signal core and the two scaled
+cells at that code and temperature with the bias and the DAC, reads G and go
+as the ladder fit's core bench does, reads one load's Vsd and Vsdsat at rest
+and with outp 100 mV over vcm (the positive peak of 200 mV differential),
+and gives the DC gain of the lossy node equations relative to tt, with
+Gt1/G = 1.32 and Gt3/G = 0.39. The loads before and after the change read as
+follows (schematic, the trimmed code at each corner).
+
+.. code-block:: text
+
+                    9 x 1.5/1 loads                          27 x 1.5/1.5 loads
+   corner         code  G uS  go/G %  Vsd/Vsdsat V  peak    code  G uS  go/G %  Vsd/Vsdsat V  peak
+   tt                6  51.78  3.875  0.900/0.261   539 mV     6  51.78  3.652  0.900/0.192   608 mV
+   ss_cold          14  62.56  3.926  0.720/0.205   414 mV    13  60.91  3.634  0.720/0.145   474 mV
+   ff_hot            1  44.71  3.798  1.080/0.305   675 mV     1  44.71  3.632  1.080/0.227   753 mV
+   ss_cold_rclow     1  47.85  3.698  0.720/0.166   453 mV     1  47.85  3.526  0.720/0.121   498 mV
+   ff_hot_rchigh    14  54.67  5.609  0.720/0.355   265 mV    14  54.67  4.360  0.720/0.263   357 mV
+   spread of go/G            1.911 %                                   0.835 %
+
+The peak column is Vsd minus Vsdsat with outp at its positive peak, and
+every corner keeps more than 50 mV. On the schematics the trim bench picks
+code 14 at ff_hot_rchigh (15 on the extracted core), and with the new loads
+code 13 at ss_cold. At code 15 the old loads read go/G = 5.735% with 42.2 uA
+a load and a Vsdsat of 0.362 V.
+
+Each candidate was checked first with the lossy node equations and the core
+bench above, then on the filter. The ones tried are listed below. The held
+go/G is the core bench's figure, the closed one has the output common mode
+left to the core's own CMFB.
+
+.. code-block:: text
+
+   loads (core)         diode          go/G at tt %   spread held   spread closed   ff_hot_rchigh gain, from tt dB
+   9 x 1.5/1            1.3/1               3.875         1.911          1.781            -0.551
+   18 x 1.5/2           2.6/2               2.558         1.168          1.035            -0.352
+   27 x 1.5/2           4.8/2               2.639         0.729          0.698            -0.219
+   36 x 1.5/2           6.5/2               2.870         0.541          0.604            -0.160
+   36 x 1.5/1.5         8.0/1.5             4.100         0.541          0.728            -0.146
+   27 x 1.5/1.5         6.0/1.5             3.706         0.605          0.758            -0.171
+   27 x 1.5/1.5         3 x 1.5/1.5         3.652         0.835          0.798            -0.227
+
+L = 2 flattens go/G as well as L = 1.5 at a larger width, but it also lowers
+go/G at tt to 2.6 to 2.9%, which lifts the DC gain at every corner by about
+0.35 dB against the ladder fit's go. L = 1.5 keeps go/G at tt near the
+fit's 3.87%, so the fit stays valid.
+
+2.17.1 Finger check of the new devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each new (W, nf) of pfet_01v8_lvt was simulated alone at Vsg = 0.9 V and
+Vsd = 0.9 V at the five corners, against nf = 1 at the same total width and
+against nf single fingers of W/nf, as the layout extracts them. The drain
+currents in uA are given below. ss_cold_rclow reads as ss_cold and
+ff_hot_rchigh as ff_hot, since only the process and the temperature act on
+one device.
+
+.. code-block:: text
+
+   device            W       nf  L     corner    nf > 1     nf = 1    singles
+   core load         40.5    27  1.5   tt        148.24     142.51    148.24
+                                       ss_cold    63.34      52.71     61.59
+                                       ff_hot    239.52     236.51    241.92
+   t1 load           53.46   36  1.5   tt        195.98     188.16    195.98
+                                       ss_cold    83.82      69.65     81.47
+                                       ff_hot    316.57     312.14    319.80
+   t3 load           15.795  11  1.5   tt         58.20      55.47     58.20
+                                       ss_cold    24.92      20.40     24.24
+                                       ff_hot     94.03      92.35     94.96
+   core diode        4.5      3  1.5   tt         16.47      15.08     16.47
+                                       ss_cold     6.98       5.79      6.84
+                                       ff_hot     26.70      25.00     26.88
+   t1 diode          5.94     4  1.5   tt         21.78      20.32     21.78
+                                       ss_cold     9.25       7.54      9.05
+                                       ff_hot     35.26      33.94     35.53
+   old core load     13.5     9  1     tt         80.90      75.56     80.90
+                                       ss_cold    33.52      28.51     32.50
+                                       ff_hot    131.63     125.25    133.05
+
+Every multi-finger device agrees with its single fingers within 3%, as the
+old load does. A single wide finger of the same total width lands in
+another model bin and reads 1 to 20% less, which is why the diode is drawn
+as fingers of the loads' width (section 3.25). W = 5.94 nf = 4 lies in the
+total-width range where nf = 4 failed at L = 1 (known traps), and runs
+correctly at L = 1.5.
+
+2.17.2 CMFB margin and grounded MIM
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loads' gate area rose from 13.5 to 60.75 um2 a load, which lowers the
+pole at cmi. The worst margin fell to 39.7 deg (ff_hot, node 1, code 0), and
+it was paid back with grounded MIM. The old grounded MIM of 8.5, 7 and
+3.5 pF a side gave 55.5 deg on the schematics already with the old loads.
+The fitted node capacitance is kept, so the floating MIM shrinks by half of
+the grounded MIM added. The worst margin of codes 0, 8 and 15 at each
+corner reads as follows (``signoff sim signoff/filter.toml cmfb``,
+schematics).
+
+.. code-block:: text
+
+   grounded MIM pF a side        tt     ss_cold   ff_hot   ss_cold_rclow   ff_hot_rchigh
+   8.5, 7, 3.5, old loads       59.7     64.0      55.5       59.7            61.3
+   8.5, 7, 3.5                  45.1     50.7      39.7       47.3            44.8
+   17, 14, 7                    57.6       -       51.9         -               -
+   28, 14, 8                    66.7     72.7      61.1       68.8            66.5
+
+The ladder now holds 57,684 um2 of MIM against 34,428 um2 before and
+against the 30,000 um2 target. The parameters file was re-split by hand
+with the fit's own node formula, since ``make fit`` needs the extracted core.
+
+2.17.3 The filter with the new loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain at 100 kHz from the function bench on the schematics, against the
+lossy equations' DC gain, reads as follows (dB, relative to tt in
+parentheses).
+
+.. code-block:: text
+
+   corner          predicted, old   simulated, old    predicted, new   simulated, new
+   tt              +0.077 (0)       +0.068 (0)        +0.148 (0)       +0.077 (0)
+   ss_cold         +0.060 (-0.016)  +0.004 (-0.064)   +0.154 (+0.006)  +0.025 (-0.052)
+   ff_hot          +0.101 (+0.025)  +0.117 (+0.049)   +0.155 (+0.006)  +0.117 (+0.040)
+   ss_cold_rclow   +0.134 (+0.057)  +0.051 (-0.017)   +0.189 (+0.041)  +0.051 (-0.026)
+   ff_hot_rchigh   -0.474 (-0.551)  -0.458 (-0.526)   -0.079 (-0.227)  -0.158 (-0.235)
+
+The worst gain is now -0.158 dB, inside the start-up row's 0.5 dB and
+gain_corners' 0.3 dB. The other rows read on the schematics: cutoff error
+at most 1.25%, cutoff at -40 and 85 C at most 6.51%, ripple at most
+1.37 dB (1.39 dB before), 4 MHz attenuation at least 41.1 dB, input noise
+100.5 uVrms at tt, output common mode at most 41.0 mV and offset at most
+17.4 mV over 20 mismatch samples at the five corners, and start-up gain from
+-0.166 to +0.125 dB. HD3 at 400 mVpp reads as follows (dBc, schematics),
+and hd3_sweep at tt reads -64.0 dBc at worst.
+
+.. code-block:: text
+
+   corner          old loads   new loads
+   tt                -65.9       -64.0
+   ss_cold           -53.0       -51.7
+   ff_hot            -65.8       -66.8
+   ss_cold_rclow     -49.6       -48.9
+   ff_hot_rchigh     -59.6       -71.1
+
 3. Design failures
 ==================
 
@@ -1306,3 +1463,32 @@ subcircuit: two threads of one step asked for the tt header at the same
 moment, the cache had no entry yet, and one of them read the file while the
 other was writing it. main() now writes every corner's header before any
 step starts its threads.
+
+
+3.24 Load current over the tail with wider loads
+------------------------------------------------
+
+The first wider loads kept the diode at 1/10.4 of their width. On the core
+bench, which holds the outputs at vcm, each load then carried 14 to 32% more
+than its tail, which raised go and put the single core's output common mode
+10 to 53 mV high. The diode width was chosen again for each candidate so
+that the held load current meets the tail current, and the new ratio of 9
+gives 0.889 to 0.906 V at the five corners.
+
+3.25 CMFB diode in another model bin
+------------------------------------
+
+A diode of one 6 um finger against 1.5 um load fingers needed a ratio of
+6.75 to centre the output common mode, because the single wide finger uses
+another model bin than the narrow ones (the same cause as section 3.1). It
+tracked the loads less well over the corners (0.885 to 0.916 V). The diode
+is now three fingers of the loads' 1.5/1.5.
+
+3.26 CMFB margin lost to the larger loads
+-----------------------------------------
+
+The 27 x 1.5/1.5 loads have 4.5 times the gate area of the old ones, and
+the worst CMFB margin fell to 39.7 deg at ff_hot, node 1, code 0. Node 1
+carries five cores' CMFB on one node and needed the most. The grounded MIM
+went to 28, 14 and 8 pF a side, and the worst margin is 61.1 deg (section
+2.17.2).

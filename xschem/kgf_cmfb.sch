@@ -7,7 +7,7 @@ E {}
 T {kgf_cmfb.sch : common-mode feedback, differential difference pairs} -420 -560 0 0 0.4 0.4 {}
 T {pairs (outp, vcm) and (outn, vcm), long L keeps Gcm = I/Vov low} -60 -120 0 0 0.2 0.2 {}
 T {tails: one 4/2 tail unit each, on the trimmed vbias, so Ic tracks the code} -60 200 0 0 0.2 0.2 {}
-T {diode: 1.3/1 lvt, ratio 10.4 to each load of 9 x 1.5/1} -60 -420 0 0 0.2 0.2 {}
+T {diode: 3 fingers of 1.5/1.5 lvt, ratio 9 to each load of 27 x 1.5/1.5} -60 -420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=outn}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=vcm}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l21 lab=tail2}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l22 lab=vbias}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M7 L=1 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M7 L=1.5 W=4.5 nf=3 mult=1 ad=0.87 as=0.87 pd=7.16 ps=7.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l26 lab=cmo}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l27 lab=cmo}

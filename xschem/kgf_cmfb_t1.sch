@@ -6,7 +6,7 @@ S {}
 E {}
 T {kgf_cmfb_t1.sch : common-mode feedback of t1, scaled by Gt1/G} -420 -560 0 0 0.4 0.4 {}
 
-T {pairs 1.32/2, tails 5.28/2 on vbias, diode 1.72/1: the core's CMFB at 1.32 of
+T {pairs 1.32/2, tails 5.28/2 on vbias, diode 4 x 1.485/1.5: the core's CMFB at 1.32 of
 the width, so the load-to-diode ratio and the output common mode stay} -60 -120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=outn}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l21 lab=tail2}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l22 lab=vbias}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M7 L=1 W=1.72 nf=1 mult=1 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M7 L=1.5 W=5.94 nf=4 mult=1 ad=0.8613 as=0.8613 pd=7.1 ps=7.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l26 lab=cmo}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l27 lab=cmo}

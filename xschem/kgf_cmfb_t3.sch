@@ -6,7 +6,7 @@ S {}
 E {}
 T {kgf_cmfb_t3.sch : common-mode feedback of t3, scaled by Gt3/G} -420 -560 0 0 0.4 0.4 {}
 
-T {tails 1.57/2 on vbias and diode 0.51/1 at 0.39 of the core's width, so the
+T {tails 1.57/2 on vbias and diode 1.755/1.5 at 0.39 of the core's width, so the
 load-to-diode ratio and the output common mode stay. The pairs keep the
 0.42/2 minimum width, over the 0.39 um that scaling gives} -60 -120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=outp}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l21 lab=tail2}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l22 lab=vbias}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M7 L=1 W=0.51 nf=1 mult=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M7 L=1.5 W=1.755 nf=1 mult=1 ad=0.5089 as=0.5089 pd=4.09 ps=4.09 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l26 lab=cmo}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l27 lab=cmo}

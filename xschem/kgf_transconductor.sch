@@ -13,9 +13,10 @@ and 7 alike. L = 4 halves the kit model's conductance corner at Vds = 0 against 
 the same W/L, and 1.96 um fingers keep the triode's threshold near the pair's over process} -60 225 0 0 0.2 0.2 {}
 T {tails: 9 fingers of the DAC's 16/4 unit. L = 4 quarters their flicker noise, the largest
 share of the core's, and W/L = 4 keeps 50 mV over Vdsat at ss_cold} 380 200 0 0 0.2 0.2 {}
-T {loads: 9 fingers of 1.5/1 lvt, Vsdsat near 0.21 V. L = 1 trades the cmi pole, which
-wants 0.75, against flicker noise and go, which want 1.5. The diode is 1.3/1, so the
-ratio of 10.4 puts the output common mode nearest vcm, since the loads sit at a larger Vsd} -60 -420 0 0 0.2 0.2 {}
+T {loads: 27 fingers of 1.5/1.5 lvt, sized at ff_hot_rchigh's 37 uA and 1.62 V, where
+9 x 1.5/1 left Vsdsat at 0.36 V and go/G 1.9% over the other corners. Now go/G spreads
+0.84% over the five corners. The CMFB diode is 3 fingers of the same 1.5/1.5, so the
+ratio of 9 tracks over process and puts the output common mode nearest vcm} -60 -420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=inn}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=outp}
@@ -74,12 +75,12 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l29 lab=s2}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l30 lab=vtail}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=ML1 L=1 W=13.5 nf=9 mult=1 ad=2.175 as=2.175 pd=17.9 ps=17.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=ML1 L=1.5 W=40.5 nf=27 mult=1 ad=6.09 as=6.09 pd=50.12 ps=50.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l34 lab=cmi}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l35 lab=outn}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=ML2 L=1 W=13.5 nf=9 mult=1 ad=2.175 as=2.175 pd=17.9 ps=17.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=ML2 L=1.5 W=40.5 nf=27 mult=1 ad=6.09 as=6.09 pd=50.12 ps=50.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l38 lab=cmi}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l39 lab=outp}

@@ -12,7 +12,7 @@ T {input pair: two units a side at 1.32 of the width, for the same common centro
 T {triode devices: two fingers per input at 1.32 of the width, same ratio and length} -60 200 0 0 0.25 0.25 {}
 T {tails: 12 fingers of 15.85/4, nearest finger count to 9 x 1.32 of the 16/4 unit,
 width trimmed to the ratio} 380 200 0 0 0.2 0.2 {}
-T {loads: 12 fingers of 1.49/1 lvt, 9 x 1.32 of the core's load width} -60 -420 0 0 0.2 0.2 {}
+T {loads: 36 fingers of 1.485/1.5 lvt, 27 x 1.32 of the core's load width} -60 -420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=inn}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=outp}
@@ -71,12 +71,12 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l29 lab=s2}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l30 lab=vtail}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=ML1 L=1 W=17.88 nf=12 mult=1 ad=2.593 as=2.593 pd=21.36 ps=21.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=ML1 L=1.5 W=53.46 nf=36 mult=1 ad=7.752 as=7.752 pd=63.9 ps=63.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l34 lab=cmi}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l35 lab=outn}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=ML2 L=1 W=17.88 nf=12 mult=1 ad=2.593 as=2.593 pd=21.36 ps=21.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=ML2 L=1.5 W=53.46 nf=36 mult=1 ad=7.752 as=7.752 pd=63.9 ps=63.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l38 lab=cmi}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l39 lab=outp}

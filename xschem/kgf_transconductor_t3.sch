@@ -14,8 +14,8 @@ T {triode devices: two fingers per input at 0.39 of the width (0.77/4, over the
 0.42 um lvt minimum)} -60 200 0 0 0.2 0.2 {}
 T {tails: 4 fingers of 14.1/4, nearest finger count to 9 x 0.39 of the 16/4 unit,
 width trimmed to the ratio} 380 200 0 0 0.2 0.2 {}
-T {loads: 3 fingers of 1.76/1 lvt. W = 5.28 nf = 3 checked alone against nf = 1
-and three single fingers (the kit's multi-finger pfet_01v8_lvt bins)} -60 -420 0 0 0.2 0.2 {}
+T {loads: 11 fingers of 1.436/1.5 lvt. W = 15.795 nf = 11 checked alone against nf = 1
+and eleven single fingers at the five corners (the kit's multi-finger pfet_01v8_lvt bins)} -60 -420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=inp}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=inn}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=outp}
@@ -74,12 +74,12 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l29 lab=s2}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l30 lab=vtail}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=ML1 L=1 W=5.28 nf=3 mult=1 ad=1.021 as=1.021 pd=8.2 ps=8.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=ML1 L=1.5 W=15.795 nf=11 mult=1 ad=2.498 as=2.498 pd=20.71 ps=20.71 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l34 lab=cmi}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l35 lab=outn}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=ML2 L=1 W=5.28 nf=3 mult=1 ad=1.021 as=1.021 pd=8.2 ps=8.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=ML2 L=1.5 W=15.795 nf=11 mult=1 ad=2.498 as=2.498 pd=20.71 ps=20.71 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l38 lab=cmi}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l39 lab=outp}

@@ -2,7 +2,7 @@
 # ============================================================================
 # core_blocks.py : block benches of one kgf_core
 # ============================================================================
-"""Usage: core_blocks.py {flat,sweep,headroom,overdrive,kink,kink_core,noise,all}. Results in build/blocks/."""
+"""Usage: core_blocks.py {flat,sweep,headroom,overdrive,kink,kink_core,noise,loads,all}. Results in build/blocks/."""
 
 import functools
 import math
@@ -34,6 +34,8 @@ KINK_AMPLITUDES = (0.0125, 0.025, 0.05, 0.1, 0.2)
 FIT_WINDOW = (0.001, 0.020)
 FIT_DEGREE = 5
 NOISE_SPOT = 100e3
+TERMINATIONS = (1.32, 0.39)              # Gt1/G and Gt3/G of the scaled cells
+OUTPUT_PEAK = 0.2                        # differential peak at the output
 
 # the sign-off's own ngspice set-up
 SPICE_ENV = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
@@ -576,6 +578,111 @@ write {{raw}}.raw icore
     report("overdrive", lines)
 
 
+# ---- output conductance and load headroom at every corner of the lock
+LOADS_BENCH = """loads at {corner}, code {code}
+.include {header}
+.include {netlists}/kgf_core.spice
+.include {netlists}/kgf_core_t1.spice
+.include {netlists}/kgf_core_t3.spice
+.include {netlists}/kgf_bias.spice
+.include {netlists}/kgf_trim_dac.spice
+vdd vdd 0 {{vdd}}
+vcm vcm 0 0.9
+{pins}
+xbias iref vdd 0 kgf_bias
+xdac iref trim0 trim1 trim2 trim3 vtail vbias vdd 0 kgf_trim_dac
+.control
+set num_threads=1
+setcs core_raw = {raw}.raw
+op
+{rest}
+alter vx dc = {peak}
+op
+{peak_prints}
+alter vx dc = 0
+.endc
+.include {include}
+.end
+"""
+
+
+def trimmed_codes(corners):
+    """Codes that the trim bench picks at 27 C, on the schematics."""
+    result = subprocess.run(["signoff", "sim", "signoff/filter.toml", "trim", "--schematic", "-j", "2",
+                             "--corner", ",".join(corners), "--out", str(OUT / "loads_trim")],
+                            cwd=ROOT, capture_output=True, text=True)
+    codes = {corner: int(code) for corner, code in
+             re.findall(r"^trim (\w+):.*?\btrim_code=(\d+)", result.stdout, re.M)}
+    missing = [corner for corner in corners if corner not in codes]
+    if result.returncode != 0 or missing:
+        raise SystemExit(f"core_blocks.py: the trim bench gave no code at {', '.join(missing) or 'some corner'}"
+                         f"\n{result.stdout}{result.stderr}")
+    return codes
+
+
+def lossy_dc_gain_db(go_ratio):
+    """DC gain of the lossy leapfrog with every core at go/G and scaled terminations."""
+    t1, t3 = TERMINATIONS
+    y1 = t1 + 3 * go_ratio + t1 * go_ratio
+    y2 = 2 * go_ratio
+    y3 = t3 + go_ratio + t3 * go_ratio
+    v2 = y3
+    v1 = y2 * v2 + 1
+    return -20 * math.log10((y1 * v1 + v2) / 2)
+
+
+def loads():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import corner as lock
+
+    corners = lock.corners()
+    codes = trimmed_codes(list(corners))
+    load = next(device for device in core_devices()
+                if role(device) == "load" and device.nodes[0] == "outp")
+    vector = f"@m.xsig.{load.path}.msky130_fd_pr__{load.model}"
+
+    def one(name):
+        code, vdd = codes[name], corners[name]["vdd"]
+        pins = "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(4))
+        rest = (f"let load_ua = abs({vector}[id])*1e6\nlet vsd_rest = abs({vector}[vds])\n"
+                f"let vsdsat_rest = abs({vector}[vdsat])\nprint load_ua vsd_rest vsdsat_rest")
+        peak = (f"let vsd_peak = abs({vector}[vds])\nlet vsdsat_peak = abs({vector}[vdsat])\n"
+                "print vsd_peak vsdsat_peak")
+        figures = run_deck(f"loads_{name}", LOADS_BENCH.format(
+            corner=name, code=code, header=corner_header(name), netlists=ROOT / "build" / "netlist",
+            pins=pins, raw=OUT / f"loads_{name}", rest=rest, peak=OUTPUT_PEAK, peak_prints=peak,
+            include=ROOT / "benches" / "include" / "core_cells.inc"))
+        return name, code, figures
+
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(one, corners))
+
+    # The outputs are held at vcm, so the load carries what the CMFB diode
+    # mirrors, not exactly the tail current. The filter's loop closes that gap.
+    lines = [f"{load.name} {load.model} W = {load.size('W')} nf = {load.size('nf')} L = {load.size('L')}, "
+             f"outp held {OUTPUT_PEAK / 2 * 1e3:g} mV over vcm for the peak; DC gain from the lossy node "
+             f"equations with Gt1/G = {TERMINATIONS[0]}, Gt3/G = {TERMINATIONS[1]}",
+             f"{'corner':14s} {'code':>4s}  {'G uS':>6s}  {'go/G %':>6s}  {'Gt1/G':>6s}  {'Gt3/G':>6s}"
+             f"  {'load uA':>7s}  {'Vsd V':>5s}  {'Vsdsat V':>8s}  {'peak Vsd V':>10s}  {'Vsdsat V':>8s}"
+             f"  {'margin mV':>9s}  {'gain dB':>7s}"]
+    reference = None
+    ratios = []
+    for name, code, figures in results:
+        g = figures["g_us"]
+        ratio = figures["go_us"] / g
+        gain = lossy_dc_gain_db(ratio)
+        reference = gain if reference is None else reference
+        ratios.append(ratio)
+        margin = (figures["vsd_peak"] - figures["vsdsat_peak"]) * 1e3
+        lines.append(f"{name:14s} {code:4d}  {g:6.2f}  {ratio * 100:6.3f}  {figures['gt1_us'] / g:6.4f}"
+                     f"  {figures['gt3_us'] / g:6.4f}  {figures['load_ua']:7.1f}  {figures['vsd_rest']:5.3f}"
+                     f"  {figures['vsdsat_rest']:8.3f}  {figures['vsd_peak']:10.3f}  {figures['vsdsat_peak']:8.3f}"
+                     f"  {margin:9.0f}  {gain - reference:+7.3f}")
+    lines.append(f"go/G spread {(max(ratios) - min(ratios)) * 100:.3f} % (max minus min); "
+                 f"gain relative to {results[0][0]}")
+    report("loads", lines)
+
+
 def report(name, lines):
     text = "\n".join(lines) + "\n"
     (OUT / f"{name}.txt").write_text(text)
@@ -588,7 +695,7 @@ def main():
         raise SystemExit(f"core_blocks.py: {NETLIST} missing, run `make netlist`")
     which = sys.argv[1] if len(sys.argv) > 1 else "all"
     steps = {"flat": flat, "sweep": sweep, "headroom": headroom, "overdrive": overdrive, "kink": kink,
-             "kink_core": kink_core, "noise": noise}
+             "kink_core": kink_core, "noise": noise, "loads": loads}
     if which not in steps and which != "all":
         raise SystemExit(__doc__)
 
