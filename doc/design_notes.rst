@@ -1217,6 +1217,20 @@ and hd3_sweep at tt reads -64.0 dBc at worst.
    ss_cold_rclow     -49.6       -48.9
    ff_hot_rchigh     -59.6       -71.1
 
+At the crossings of benches/crossings.toml (schematics) the 100 kHz gain
+reads +0.105, -0.023, -0.061, +0.050 and +0.148 dB at ss_cold_hv,
+ff_hot_lv, sf_lv, fs_lv and ff_cold_rclow, and the worst CMFB margin is
+62.2 deg. Supply rejection at tt reads 68.98 dB at worst over 20 samples and
+the idle power 0.844 mW. model_cutoff reads at most 0.85%, and model_track
+reads 0.65, 0.30, 1.80, 5.46 and 2.78 dB at tt, ss_cold, ff_hot,
+ss_cold_rclow and ff_hot_rchigh, against 2.09, 0.51, 0.96, 5.77 and 6.94 dB
+with the old loads.
+
+Every figure of this section is from the schematics. The drawn core
+(layout/kgf_core.tcl) still has the 1.5/1 loads and the 1.3/1 diode, so it
+must be redrawn with these devices before the extracted rows and core LVS
+can pass again.
+
 3. Design failures
 ==================
 
