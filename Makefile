@@ -79,20 +79,24 @@ records: netlist layout model
 figures: netlist layout
 	$(PYTHON) design/figures.py all
 
-# ---- core layout, drawn by Magic from the kit's device generators
-# The GDS is removed first, because Magic leaves a stale one in place and
-# exits 0 when the script stops on an error.
-MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# ---- core and terminations, drawn by Magic from the kit's device generators
+# The GDS files are removed first, because Magic leaves stale ones in place
+# and exits 0 when the script stops on an error.
+MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := kgf_core kgf_core_t1 kgf_core_t3
+LAYOUTS      := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/kgf_core.gds
+	@rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/kgf_core.tcl \
 	  < /dev/null > build/layout/kgf_core.log 2>&1
-	@test -s build/layout/kgf_core.gds || { echo "no GDS, see build/layout/kgf_core.log"; exit 1; }
+	@for gds in $(LAYOUTS); do \
+	  test -s $$gds || { echo "no $$gds, see build/layout/kgf_core.log"; exit 1; }; \
+	done
 
 layout-plot: layout
-	$(PYTHON) layout/plot_layout.py build/layout/kgf_core.gds doc/figures/kgf_core_layout.png
+	$(PYTHON) layout/plot_layout.py $(LAYOUTS) doc/figures/kgf_core_layout.png
 
 # ---- what CI runs
 signoff: netlist layout model

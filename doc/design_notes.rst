@@ -355,16 +355,63 @@ levels it does no worse than ff_hot (-68.5, -63.7, -60.5 and -65.1 dBc),
 but at 400 mVpp the core's input range, which narrows with the overdrive,
 is nearly used up, 1.4 dB inside the every-corner hd3 row.
 
-2.10 Layout of the core
------------------------
+2.10 Layout of the core and its terminations
+--------------------------------------------
 
-The core is drawn in one cell by layout/kgf_core.tcl, 54.83 um by 63.10 um
-(3460 um2), with its rows stacked from a vss rail at the bottom to a vdd
+kgf_core and its two terminations, kgf_core_t1 and kgf_core_t3, are drawn
+by layout/kgf_core.tcl from one size table with a column for each cell, and
+each cell is written to its own GDS in build/layout/. The three cells share
+one floorplan, with the rows stacked from a vss rail at the bottom to a vdd
 rail at the top. Each row is a string of abutted single-finger kit devices.
-Horizontal metal-2 tracks run over the channels or between rows, and metal-3
-columns join the rows. The tails take most of the area: their gates alone
-are 1152 um2, the price of L = 4 against their flicker noise. The floorplan
-is the following.
+Horizontal metal-2 tracks run over the channels or between rows, and
+metal-3 columns join the rows. The tails take most of the area, the price
+of L = 4 against their flicker noise.
+
+The size table is repeated below as fingers a side by finger width over
+length, in um. It equals the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - kgf_core
+     - kgf_core_t1
+     - kgf_core_t3
+   * - Loads ML1, ML2 (pfet_01v8_lvt)
+     - 9 x 1.5/1
+     - 12 x 1.49/1
+     - 3 x 1.76/1
+   * - CMFB diode M7 (pfet_01v8_lvt)
+     - 1.3/1
+     - 1.72/1
+     - 0.51/1
+   * - Input pair (nfet_01v8_lvt)
+     - 2 x 3.5/1
+     - 2 x 4.62/1
+     - 2 x 1.37/1
+   * - Triode devices (nfet_01v8_lvt)
+     - 2 x 1.96/4
+     - 2 x 2.59/4
+     - 2 x 0.77/4
+   * - Tails MT1, MT2 (nfet_01v8)
+     - 9 x 16/4
+     - 12 x 15.85/4
+     - 4 x 14.1/4
+   * - CMFB pairs M1 to M4 (nfet_01v8_lvt)
+     - 1/2
+     - 1.32/2
+     - 0.42/2
+   * - CMFB tails M5, M6 (nfet_01v8)
+     - 4/2
+     - 5.28/2
+     - 1.57/2
+
+Every count, width and length is read from the table. The load and tail
+counts may be odd or even, and any length is taken. The script stops with
+an error, and ``make layout`` then fails on the missing GDS, when an entry
+asks for fingers that the arrangement cannot draw (the input pair and the
+triode devices are drawn with two fingers a side, the CMFB devices with
+one). The floorplan is the following.
 
 .. list-table::
    :header-rows: 1
@@ -372,90 +419,184 @@ is the following.
    * - Row
      - Arrangement
    * - Loads
-     - one n-well inside an n-tap ring, ML1 and ML2 (1.5/1) alternating
-       drain by drain with dummies at both ends, the CMFB diode (1.3/1) in
-       its own island of the well with a dummy at each end
+     - one n-well inside an n-tap ring. ML1 and ML2 share the drain strips
+       in turn, with dummies at both ends. An odd count a side ends on
+       drains, which alternate outn and outp, and an even count ends on vdd
+       sources, with the drains in A B B A order. The CMFB diode has its
+       own island of the well with a dummy at each end.
    * - Input pair
      - M1A, M2A, M2B, M1B as four islands in common-centroid order, each
-       with a dummy at both ends, inside a p-tap ring around the nfet rows
+       with a dummy at both ends, inside a p-tap ring around the nfet rows.
+       The four tracks run over the channel when it is at least 2.7 um wide
+       and step up over its top edge when it is not (kgf_core_t3).
    * - Triode devices
-     - M3A, M4A, M4B, M3B (1.96/4) in one diffusion (s1 A s2 B s1 B s2 A
-       s1), dummies at the ends, gates on the input pair's inp and inn
-       tracks
+     - M3A, M4A, M4B, M3B in one diffusion (s1 A s2 B s1 B s2 A s1),
+       dummies at the ends, gates on the input pair's inp and inn tracks
    * - Tails
-     - nine 16/4 fingers a side in two rows, 10 fingers with drains A B A B
-       A B below and 8 with drains A B B A above, centroids 0.24 um apart
-       in x and level in y, a p-tap bar between the rows for the latch-up
-       rule
+     - two rows, (N + 1)/2 fingers a side below and N/2 above (integer
+       division), each drawn by the loads' rule with s1 and s2. The upper
+       row starts on s2, so its centroid error cancels the lower's. A p-tap
+       bar lies above each row for the latch-up rule.
    * - CMFB
      - a cross-coupled quad (the outp and outn devices on one diagonal, the
        two vcm devices on the other), M5 and M6 sharing one source strip
 
-Every row but the diode island is mirrored about the centre line, and s1,
-s2, outp and outn each rise on a pair of metal-3 columns placed
-symmetrically about it. The right-hand columns run vdd, outn, cmo, outp, so
-cmo sits between the two outputs. s1 carries about 5.5 fF more than s2,
-from the triode row's extra s1 strip, and outn's column runs 7.8 um further,
-down to the lower quad row. Dummies share diffusion with their neighbours,
-so each has its gate, source and drain on that neighbour's net and LVS drops
-it as a shorted device. The lower tail row's end dummies sit on s1 and s2.
+The tail centroids of kgf_core lie 0.24 um either side of the centre line
+and level in y. Those of kgf_core_t1 and kgf_core_t3 lie on it. The load
+centroids lie 0.07, 0 and 0.22 um either side of it in kgf_core,
+kgf_core_t1 and kgf_core_t3.
 
-The pins are placed as below, in um from the cell's lower-left corner. The
-inputs and cmi lie on the left edge, the outputs and cmo on the right, so
-cores placed in a row join their nodes by straight tracks.
+Every row but the diode island is mirrored about the centre line, and s1,
+s2, outp and outn each rise on a pair of metal-3 columns at 3.9, 3.1, 1.6
+and 6.0 um either side of it. The right-hand columns run vdd, outn, cmo and
+outp at 10.5, 12.6, 14.1 and 15.6 um, so cmo sits between the two outputs
+and no cell is narrower than 33.2 um. Otherwise the width is set by the
+widest of the lower tail row, the loads with the diode, and the input
+islands. Dummies share diffusion with their neighbours, so each has its
+gate, source and drain on that neighbour's net and LVS drops it as a
+shorted device.
+
+The cells measure as follows (area as signoff reports it, wiring as the
+extracted capacitance that signoff sums).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+     - Wiring (fF)
+   * - kgf_core
+     - 54.83
+     - 64.04
+     - 3511
+     - 304.2
+   * - kgf_core_t1
+     - 63.41
+     - 66.35
+     - 4207
+     - 348.6
+   * - kgf_core_t3
+     - 33.45
+     - 56.85
+     - 1902
+     - 183.0
+
+The pins are placed as below, in um from each cell's lower-left corner. The
+inputs, cmi and vbias lie on the left edge (x = 0.33) and vtail on a
+metal-3 column beside it (x = 0.53). The outputs, cmo and vcm lie 0.33 um
+inside the right edge, and vdd and vss are the full-width metal-1 rails at
+the top and bottom, so cores placed in a row join their nodes by straight
+tracks.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Layer
-     - x
-     - y
+     - y in kgf_core
+     - y in kgf_core_t1
+     - y in kgf_core_t3
    * - inp, inn
      - metal 2
-     - 0.33
-     - 50.87, 51.47
+     - 51.81, 52.41
+     - 52.78, 53.38
+     - 45.66, 46.26
    * - cmi
      - metal 2
-     - 0.33
-     - 59.35
+     - 60.29
+     - 62.38
+     - 52.84
    * - vbias
      - metal 2
-     - 0.33
      - 8.10
+     - 9.06
+     - 6.45
    * - vtail
      - metal 3
-     - 0.53
      - 36.40
+     - 36.81
+     - 32.39
    * - outp, outn, cmo
      - metal 2
-     - 54.51
-     - 60.02, 60.82, 61.62
+     - 60.96, 61.76, 62.56
+     - 63.16, 63.96, 64.87
+     - 53.64, 54.44, 55.37
    * - vcm
      - metal 2
-     - 54.51
-     - 1.63
-   * - vdd, vss
-     - metal 1
-     - full width
-     - top and bottom rails
+     - 1.62
+     - 1.62
+     - 1.62
 
 ``signoff run signoff/core.toml`` passes DRC (KLayout and Magic's full
-rules), LVS (19 devices, 11 ports) and core_hd3 in about 20 s. The planted
-layout fault draws M3's gates to inn and fails LVS (7 lvt nfets against 8).
-The extracted wiring adds 27.4 fF on outp, 27.7 fF on outn, 11.3 and 11.2 fF
-on the inputs, 17.9 fF on cmo, 17.8 fF on cmi, and 61.5 and 56.1 fF on s1
-and s2. In the run of ``bash .ci/run`` core_hd3 reads -58.4, -47.3 and
--66.4 dBc at tt, ss_cold and ff_hot on the extracted core, and signoff
-gives the cell's area as 3463 um2.
+rules) and LVS on all three cells (19 devices and 11 ports each, 26 devices
+and 15 nets a side in netgen), and core_hd3 on kgf_core reads -58.4, -47.3
+and -66.4 dBc at tt, ss_cold and ff_hot. The planted layout fault
+(tests/faults/triode_gate_layout.patch) draws the gates of kgf_core's M3 to
+inn and leaves the terminations alone. LVS of kgf_core refuses it (7 lvt
+nfets against 8). The extracted wiring on the signal nets is the following,
+in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - kgf_core
+     - kgf_core_t1
+     - kgf_core_t3
+   * - outp, outn
+     - 27.6, 27.9
+     - 29.7, 29.7
+     - 19.1, 20.8
+   * - inp, inn
+     - 11.4, 11.3
+     - 12.5, 12.5
+     - 8.9, 8.7
+   * - cmo, cmi
+     - 18.0, 17.8
+     - 19.4, 22.4
+     - 15.1, 7.2
+   * - s1, s2
+     - 61.3, 56.5
+     - 64.8, 59.8
+     - 34.3, 30.1
+
+s1 carries 4 to 5 fF more than s2 in every cell, from the triode row's
+extra s1 strip. Three sizes of the table broke the first drawing of the
+terminations, and the script was changed for each:
+
+* kgf_core_t1's upper tail row lay more than 15 um from every p-tap
+  contact (Magic's LU.2), because its wider input pair moves the ring's top
+  bar away. A p-tap bar now lies above the upper tail row in every cell,
+  which adds 0.94 um to kgf_core's height.
+* kgf_core_t3's 1.57 um CMFB tails put their vbias gate track 0.06 um from
+  the tail1 track (m2.2). The vbias track now stays at least 0.6 um above
+  tail1.
+* A CMFB diode wider than the loads (kgf_core_t1, 1.72 against 1.49 um)
+  has its gate contact lower than theirs. A trial with 1.1 um loads put it
+  on the n-tap ring, so the load row now sits on the lower of the two gate
+  contacts.
+
+The script was also run on three trial tables, with the netlists edited to
+match. They held loads of 1 to 14 fingers a side at L = 1, 1.5 and 2, the
+diode at L = 1.5 and 2, tails of 2 to 13 fingers a side, and every width of
+one table about 1% narrower. All passed DRC and LVS.
 
 .. image:: figures/kgf_core_layout.png
+
+The plot shows kgf_core, kgf_core_t1 and kgf_core_t3 from left to right,
+each with the loads' n-well at the top, the input pair and triode rows
+below it, the two tail rows in the middle and the CMFB at the bottom.
 
 2.11 The extracted core in the filter
 -------------------------------------
 
-kgf_core has its layout key in signoff/filter.toml, so every filter row
-simulates the extracted core. The core bench of ``make fit`` read the
+kgf_core, kgf_core_t1 and kgf_core_t3 have their layout keys in
+signoff/filter.toml, so every filter row simulates all three cores
+extracted. With the terminations drawn, ``signoff sim signoff/filter.toml
+function --corner tt`` trimmed to code 6 (985.6 kHz) and read 0.07 dB at
+100 kHz and 42.5 dB of attenuation at 4 MHz. The core bench of ``make fit`` read the
 figures below at tt, code 6 (the schematic row from
 ``design/ladder_fit.py --core build/netlist/kgf_core.spice``).
 
@@ -646,14 +787,22 @@ row stays in signoff/pending with the first attempt's 7.9 dB.
 
 tests/faults/series_triode.patch wires the triode devices in series between
 the sources, M3 (gate inp) from s1 to a new node mid and M4 (gate inn) from
-mid to s2, in xschem/kgf_transconductor.sch and in layout/kgf_core.tcl
-alike (the triode strips become s1 s1 mid s2 mid s1 s1, with mid on the
-spare track below s2). It was regenerated for the resized core. On a
-patched copy, core LVS and DRC passed, and core_hd3 read -30.9, -27.6 and
--33.2 dBc at tt, ss_cold and ff_hot. The series devices also lower G, so
-the trim search stops at code 15.
+mid to s2. It patches the three transconductor schematics
+(xschem/kgf_transconductor.sch, kgf_transconductor_t1.sch and
+kgf_transconductor_t3.sch) and the triode row of layout/kgf_core.tcl, which
+draws that row for all three cells (the strips become s1 s1 mid s2 mid s1
+s1, with mid on the spare track below s2). Every patched cell therefore
+still passes LVS, and the extraction that the filter benches need does not
+stop. On a patched copy (``make netlist layout``, then ``signoff run
+signoff/core.toml --only lvs,drc``), LVS matched kgf_core, kgf_core_t1 and
+kgf_core_t3 (19 devices and 11 ports each, 26 devices and 16 nets a side in
+netgen, mid being the extra net), and DRC passed. core_hd3 read -30.7,
+-27.4 and -33.1 dBc at tt, ss_cold and ff_hot. The series devices also
+lower G, so the trim search stops at code 15.
 
-In ``signoff run signoff/filter.toml`` on the resized core, the entry
+The filter figures below were taken before the terminations became scaled
+copies of the core, with kgf_core alone patched, and have not been taken
+again. In ``signoff run signoff/filter.toml`` on the resized core, the entry
 series_triode_hd3 fails the hd3 row by value at tt and ss_cold (-34.4 and
 -33.9 dBc, all three at code 15; ff_hot stays at -41.9 dBc, inside -40),
 and series_triode_model fails model_hd3 at -38.8 dBc. ``make fit`` cannot run on the patched copy,

@@ -1,5 +1,5 @@
 # ============================================================================
-# kgf_core.tcl : layout of the transconductor core with its CMFB
+# kgf_core.tcl : layout of the core and its two scaled terminations
 # ============================================================================
 
 snap internal
@@ -10,18 +10,21 @@ set out build/layout
 # Sizes, as in the schematics
 # ============================================================================
 
-# name     model          gate     W     L    contact
+# Each cell's entry is fingers x finger width / length, in um. Loads and
+# tails count fingers a side, the input pair and triode devices two fingers
+# a side in A B B A, and every other group one finger a device.
+#   group   model          gate     contact  kgf_core   kgf_core_t1  kgf_core_t3
 set sizes {
-    load   pfet_01v8_lvt  pfetlvt  1.5   1    bottom
-    diode  pfet_01v8_lvt  pfetlvt  1.3   1    bottom
-    input  nfet_01v8_lvt  nfetlvt  3.5   1    bottom
-    triode nfet_01v8_lvt  nfetlvt  1.96  4    top
-    tail   nfet_01v8      nfet     16    4    top
-    senseA nfet_01v8_lvt  nfetlvt  1     2    top
-    senseB nfet_01v8_lvt  nfetlvt  1     2    bottom
-    sink   nfet_01v8      nfet     4     2    top
+    load    pfet_01v8_lvt  pfetlvt  bottom   9x1.5/1    12x1.49/1    3x1.76/1
+    diode   pfet_01v8_lvt  pfetlvt  bottom   1x1.3/1    1x1.72/1     1x0.51/1
+    input   nfet_01v8_lvt  nfetlvt  bottom   2x3.5/1    2x4.62/1     2x1.37/1
+    triode  nfet_01v8_lvt  nfetlvt  top      2x1.96/4   2x2.59/4     2x0.77/4
+    tail    nfet_01v8      nfet     top      9x16/4     12x15.85/4   4x14.1/4
+    senseA  nfet_01v8_lvt  nfetlvt  top      1x1/2      1x1.32/2     1x0.42/2
+    senseB  nfet_01v8_lvt  nfetlvt  bottom   1x1/2      1x1.32/2     1x0.42/2
+    sink    nfet_01v8      nfet     top      1x4/2      1x5.28/2     1x1.57/2
 }
-set loadFingers 9
+set cells {kgf_core kgf_core_t1 kgf_core_t3}
 
 # ============================================================================
 # Drawing primitives
@@ -50,8 +53,6 @@ proc via2 {x y} {
 }
 
 # m2 track ends, painted last
-set spans [dict create]
-
 proc reach {net y x} {
     global spans
     set key [list $net $y]
@@ -113,29 +114,38 @@ proc pin {name layer x y} {
 # A device cell's origin is the centre of its bounding box, which lies off
 # the channel when the gate is contacted on one side only, so the channel
 # centre is measured and kept with the cell.
-set devices [dict create]
-foreach {name model gate w l side} $sizes {
-    set top [expr {$side eq "top"}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-        w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}]]
-    load $cell
-    select top cell
-    select area $gate
-    units microns
-    lassign [select bbox] x1 y1 x2 y2
-    units internal
-    set stub [expr {$w / 2.0 + ([string match pfet* $gate] ? 0.32 : 0.275)}]
-    dict set devices $name [dict create cell $cell w [expr {double($w)}] l $l side $side \
-        pitch [expr {$l + 0.29}] offset [expr {($y1 + $y2) / 2.0}] stub $stub]
+proc makeDevices {column} {
+    global sizes devices
+    set devices [dict create]
+    foreach {name model gate side core t1 t3} $sizes {
+        set entry [lindex [list $core $t1 $t3] $column]
+        if {![regexp {^(\d+)x([0-9.]+)/([0-9.]+)$} $entry -> fingers w l]} {
+            error "size of $name unreadable: $entry"
+        }
+        set drawn [expr {$name in {load tail} ? $fingers : ($name in {input triode} ? 2 : 1)}]
+        if {$fingers != $drawn || ($name eq "tail" && $fingers < 2)} {
+            error "$name: $fingers fingers cannot be drawn"
+        }
+        set top [expr {$side eq "top"}]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+            w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {!$top}]]
+        load $cell
+        select top cell
+        select area $gate
+        units microns
+        lassign [select bbox] x1 y1 x2 y2
+        units internal
+        set stub [expr {$w / 2.0 + ([string match pfet* $gate] ? 0.32 : 0.275)}]
+        dict set devices $name [dict create cell $cell w [expr {double($w)}] l $l \
+            side $side fingers $fingers pitch [expr {$l + 0.29}] \
+            offset [expr {($y1 + $y2) / 2.0}] stub $stub]
+    }
 }
 
 proc size {name key} {
     global devices
     return [dict get $devices $name $key]
 }
-
-load kgf_core
-select clear
 
 # ============================================================================
 # Rows of abutted fingers and their wiring
@@ -197,247 +207,277 @@ proc row {kind x0 y strips gates tracks {rails {}}} {
     }
 }
 
-# ============================================================================
-# Floorplan
-# ============================================================================
-
-# rows by channel centre, from the bottom rail up
-
-# CMFB quad and its tails
-set vcmB    1.5
-set outnB   2.1
-set yB      [expr {$outnB + 0.725 + [size senseB stub]}]
-set vddB    [expr {$yB + [size senseB w] / 2 + 0.4}]
-set tail2   [expr {$vddB + 0.6}]
-set cmoQ    [expr {$vddB + 1.2}]
-set tail1   [expr {$vddB + 1.8}]
-set vddA    [expr {$vddB + 2.4}]
-set yA      [expr {$vddA + 0.4 + [size senseA w] / 2}]
-set vcmA    [expr {$yA + [size senseA stub] + 0.725}]
-set outpA   [expr {$vcmA + 0.6}]
-set ySink   [expr {($tail1 + $tail2) / 2}]
-set vbias   [expr {$ySink + [size sink stub]}]
-
-# tail sinks, over-device tracks, the p-tap bar between them
-set yTail2  [expr {$outpA + 1.1 + [size tail w] / 2}]
-set yTail1  [expr {$yTail2 + [size tail w] + 2.0}]
-set vtail2  [expr {$yTail2 + [size tail stub]}]
-set vtail1  [expr {$yTail1 + [size tail stub]}]
-set tapBar  [expr {$yTail2 + [size tail w] / 2 + 0.8}]
-
-# source channel and triode row, its lowest track left free
-set spare   [expr {$vtail1 + 0.825}]
-set s2T     [expr {$spare + 0.6}]
-set s1T     [expr {$spare + 1.2}]
-set yTriode [expr {$s1T + 0.5 + [size triode w] / 2}]
-
-# input channel and input pair, over-device tracks
-set inp     [expr {$yTriode + [size triode stub] + 0.775}]
-set inn     [expr {$inp + 0.6}]
-set yInput  [expr {$inn + 0.625 + [size input stub]}]
-set s2I     [expr {$yInput - 1.05}]
-set s1I     [expr {$yInput - 0.35}]
-set outpI   [expr {$yInput + 0.35}]
-set outnI   [expr {$yInput + 1.05}]
-
-# rings, n-well and loads
-set ptapTop [expr {$yInput + [size input w] / 2 + 1.5}]
-set wellBot [expr {$ptapTop + 0.52}]
-set ntapBot [expr {$wellBot + 0.18}]
-set cmi     [expr {$ntapBot + 1.28}]
-set yLoad   [expr {$cmi + [size load stub]}]
-set outpL   [expr {$yLoad - 0.4}]
-set outnL   [expr {$yLoad + 0.4}]
-set cmoL    [expr {$yLoad + [size load w] / 2 + 0.45}]
-set ntapTop [expr {$cmoL + 1.3}]
-set wellTop [expr {$ntapTop + 0.18}]
-set vssRail 0.4
-set vddRail [expr {$ntapTop - 0.4}]
-set vddTap  [expr {$ntapBot + 0.4}]
-
-# loads across, the diode island right of them
-set loadPitch [size load pitch]
-set loadLeft  [expr {-($loadFingers + 0.5) * $loadPitch}]
-set diodeLeft [expr {-$loadLeft + 0.9 + [size diode pitch]}]
-
-# edges set by the lower tail row, m3 columns
-set xRight [expr {6 * [size tail pitch] + 1.55}]
-set xLeft  [expr {-$xRight}]
-set xRing  [expr {$xRight - 0.4}]
-set xVdd   10.5
-set xOutn  12.6
-set xCmo   14.1
-set xOutp  15.6
-set xVcm   6.5
-set xTail  [expr {-$xRing}]
-
-# ============================================================================
-# Loads and CMFB diode
-# ============================================================================
-
-# ML1 (outn) and ML2 (outp) alternate drain by drain, which keeps their
-# centroids within one finger pitch. The end dummies are tied to the drains
-# beside them, because the row ends on drains.
-set strips {}
-for {set s 0} {$s <= 2 * $loadFingers} {incr s} {
-    lappend strips [expr {$s % 2 ? "vdd" : ($s % 4 ? "outp" : "outn")}]
-}
-set strips [concat [lindex $strips 0] $strips [lindex $strips end]]
-set gates [concat [lindex $strips 0] [lrepeat [expr {2 * $loadFingers}] cmi] [lindex $strips end]]
-set loadTracks [dict create cmi $cmi cmo $cmoL outp $outpL outn $outnL]
-row load $loadLeft $yLoad $strips $gates $loadTracks [dict create vdd $vddRail]
-row diode $diodeLeft $yLoad {vdd vdd cmo cmo} {vdd cmo cmo} $loadTracks \
-    [dict create vdd $vddRail]
-
-# ============================================================================
-# Input pair
-# ============================================================================
-
-# Four islands, A B B A, each with a dummy at both ends tied to its strips.
-set inputTracks [dict create outn $outnI outp $outpI s1 $s1I s2 $s2I inp $inp inn $inn]
-set island [expr {3 * [size input pitch] + 0.93}]
-foreach {place strips gates} {
-    -1.5 {outn outn s1 s1} {outn inp s1}
-    -0.5 {outp outp s2 s2} {outp inn s2}
-     0.5 {s2 s2 outp outp} {s2 inn outp}
-     1.5 {s1 s1 outn outn} {s1 inp outn}
-} {
-    set x0 [expr {$place * $island - [size input pitch]}]
-    row input $x0 $yInput $strips $gates $inputTracks
-}
-
-# ============================================================================
-# Triode devices
-# ============================================================================
-
-# M3A, M4A, M4B, M3B in parallel between the sources, gates on the inputs.
-set triodeStrips {s1 s1 s2 s1 s2 s1 s1}
-set triodeGates  {s1 inp inn inn inp s1}
-set triodeTracks [dict create s1 $s1T s2 $s2T inp $inp inn $inn]
-row triode [expr {-2.5 * [size triode pitch]}] $yTriode $triodeStrips $triodeGates $triodeTracks
-
-# ============================================================================
-# Tail sinks
-# ============================================================================
-
-# MT1 (s1) and MT2 (s2) alternate drain by drain: five fingers each in the
-# lower row, whose drains run A B A B A B, and four each in the upper row,
-# A B B A. Nine fingers a side leave one unshared drain a side, so the lower
-# row ends on s1 and s2 and its dummies load the two sources alike.
-proc tailTracks {y vtail} {
-    dict create vss [list [expr {$y - 1.4}] [expr {$y + 1.4}]] \
-        s2 [expr {$y - 0.5}] s1 [expr {$y + 0.5}] vtail $vtail
-}
-row tail [expr {-5.5 * [size tail pitch]}] $yTail2 \
-    {s1 s1 vss s2 vss s1 vss s2 vss s1 vss s2 s2} \
-    [concat s1 [lrepeat 10 vtail] s2] [tailTracks $yTail2 $vtail2]
-row tail [expr {-4.5 * [size tail pitch]}] $yTail1 \
-    {vss vss s1 vss s2 vss s2 vss s1 vss vss} \
-    [concat vss [lrepeat 8 vtail] vss] [tailTracks $yTail1 $vtail1]
-
-# ============================================================================
-# CMFB
-# ============================================================================
-
-# Cross-coupled quad: M1 (outp) and M2 (vcm) above, M4 (vcm) and M3 (outn)
-# below, with their channel between the two rows.
-set quadLeft [expr {$xVcm - 1.5 * [size senseA pitch]}]
-set quadTracks [dict create tail2 $tail2 cmo $cmoQ tail1 $tail1]
-row senseA $quadLeft $yA {vdd vdd tail1 cmo cmo} {vdd outp vcm cmo} \
-    [dict merge $quadTracks [dict create vcm $vcmA outp $outpA vdd $vddA]]
-row senseB $quadLeft $yB {cmo cmo tail2 vdd vdd} {cmo vcm outn vdd} \
-    [dict merge $quadTracks [dict create vcm $vcmB outn $outnB vdd $vddB]]
-
-# M5 (tail1) and M6 (tail2) share the source strip.
-row sink [expr {-6.0 - 1.5 * [size sink pitch]}] $ySink \
-    {tail1 tail1 vss tail2 tail2} {tail1 vbias vbias tail2} \
-    [dict create tail1 $tail1 tail2 $tail2 vbias $vbias] [dict create vss $vssRail]
-
-# ============================================================================
-# Columns between rows
-# ============================================================================
-
-foreach side {-1 1} {
-    column outn [expr {$side * 6.0}] $outnI $outnL
-    column outp [expr {$side * 1.6}] $outpI $outpL
-    column s1   [expr {$side * 3.9}] [expr {$yTail2 + 0.5}] [expr {$yTail1 + 0.5}] $s1T $s1I
-    column s2   [expr {$side * 3.1}] [expr {$yTail2 - 0.5}] [expr {$yTail1 - 0.5}] $s2T $s2I
-}
-column vdd   $xVdd  $vddTap $vddA $vddB
-column cmo   $xCmo  $cmoL $cmoQ
-column outn  $xOutn $outnL $outnB
-column outp  $xOutp $outpL $outpA
-column vcm   $xVcm  $vcmB $vcmA
-column vtail $xTail $vtail2 $vtail1
-via1 $xVdd $vddTap
-
-# tail sources to the ring
-foreach y [list [expr {$yTail2 - 1.4}] [expr {$yTail2 + 1.4}] \
-               [expr {$yTail1 - 1.4}] [expr {$yTail1 + 1.4}]] {
-    foreach x [list [expr {-$xRing}] $xRing] {
-        via1 $x $y
-        reach vss $y $x
+# Strips and gates of two devices, first and second, with the given fingers
+# a side on a common source. An odd count ends on drains, which alternate
+# first and second. An even count ends on sources, with the drains in
+# A B B A order. The end dummies take the net of the strip beside them.
+proc interdigitate {fingers first second source gate} {
+    if {$fingers % 2} {
+        set strips {}
+        for {set i 0} {$i <= $fingers} {incr i} {
+            lappend strips [expr {$i % 2 ? $second : $first}]
+            if {$i < $fingers} {
+                lappend strips $source
+            }
+        }
+    } else {
+        set strips [list $source]
+        for {set i 0} {$i < $fingers} {incr i} {
+            lappend strips [expr {($i + 1) / 2 % 2 ? $second : $first}] $source
+        }
     }
+    set strips [concat [lindex $strips 0] $strips [lindex $strips end]]
+    set gates [concat [lindex $strips 0] [lrepeat [expr {2 * $fingers}] $gate] \
+        [lindex $strips end]]
+    return [list $strips $gates]
 }
 
 # ============================================================================
-# Tracks, wells, rings
+# One cell
 # ============================================================================
 
-set xPinL [expr {$xLeft + 0.2}]
-set xPinR [expr {$xRight - 0.2}]
-foreach {net y x} [list inp $inp $xPinL inn $inn $xPinL cmi $cmi $xPinL \
-        vbias $vbias $xPinL outn $outnL $xPinR outp $outpL $xPinR \
-        cmo $cmoL $xPinR vcm $vcmB $xPinR] {
-    reach $net $y $x
-}
+proc drawCore {name} {
+    global spans
+    set spans [dict create]
+    load $name
+    select clear
 
-# Each s2 track takes the span of the s1 track beside it, so the two sources
-# carry the same wire and cross the same columns.
-foreach {y1 y2} [list [expr {$yTail2 + 0.5}] [expr {$yTail2 - 0.5}] \
-        [expr {$yTail1 + 0.5}] [expr {$yTail1 - 0.5}] $s1T $s2T $s1I $s2I] {
-    set ends [concat [dict get $spans [list s1 $y1]] [dict get $spans [list s2 $y2]]]
-    foreach x $ends {
-        reach s1 $y1 $x
-        reach s2 $y2 $x
+    # ---- floorplan, rows by channel centre from the bottom rail up
+
+    # CMFB quad and its tails
+    set vcmB    1.5
+    set outnB   2.1
+    set yB      [expr {$outnB + 0.725 + [size senseB stub]}]
+    set vddB    [expr {$yB + [size senseB w] / 2 + 0.4}]
+    set tail2   [expr {$vddB + 0.6}]
+    set cmoQ    [expr {$vddB + 1.2}]
+    set tail1   [expr {$vddB + 1.8}]
+    set vddA    [expr {$vddB + 2.4}]
+    set yA      [expr {$vddA + 0.4 + [size senseA w] / 2}]
+    set vcmA    [expr {$yA + [size senseA stub] + 0.725}]
+    set outpA   [expr {$vcmA + 0.6}]
+    set ySink   [expr {($tail1 + $tail2) / 2}]
+    set vbias   [expr {max($ySink + [size sink stub], $tail1 + 0.6)}]
+
+    # tail rows, over-device tracks, a p-tap bar above each
+    set yTail2  [expr {$outpA + 1.1 + [size tail w] / 2}]
+    set yTail1  [expr {$yTail2 + [size tail w] + 2.0}]
+    set vtail2  [expr {$yTail2 + [size tail stub]}]
+    set vtail1  [expr {$yTail1 + [size tail stub]}]
+    set tapBar2 [expr {$yTail2 + [size tail w] / 2 + 0.8}]
+    set tapBar1 [expr {$vtail1 + 0.5}]
+
+    # source channel and triode row, its lowest track left free
+    set spare   [expr {$tapBar1 + 1.2}]
+    set s2T     [expr {$spare + 0.6}]
+    set s1T     [expr {$spare + 1.2}]
+    set yTriode [expr {$s1T + 0.5 + [size triode w] / 2}]
+
+    # Input channel and input pair. Its four tracks run over the channel
+    # where it is wide enough, and step up over its top edge where it is
+    # not, because the gate contacts take the space below.
+    set inp     [expr {$yTriode + [size triode stub] + 0.775}]
+    set inn     [expr {$inp + 0.6}]
+    set yInput  [expr {$inn + 0.625 + [size input stub]}]
+    set s2I     [expr {$yInput + max(-1.05, 0.3 - [size input w] / 2)}]
+    set s1I     [expr {$s2I + 0.7}]
+    set outpI   [expr {$s2I + 1.4}]
+    set outnI   [expr {$s2I + 2.1}]
+
+    # rings, n-well and loads
+    set ptapTop [expr {max($yInput + [size input w] / 2 + 1.5, $outnI + 1.3)}]
+    set wellBot [expr {$ptapTop + 0.52}]
+    set ntapBot [expr {$wellBot + 0.18}]
+    set cmi     [expr {$ntapBot + 1.28}]
+    set yLoad   [expr {$cmi + max([size load stub], [size diode stub])}]
+    set outpL   [expr {$yLoad + max(-0.4, 0.3 - [size load w] / 2)}]
+    set outnL   [expr {$outpL + 0.8}]
+    set cmoL    [expr {max($yLoad + max([size load w], [size diode w]) / 2 + 0.45,
+                           $outnL + 0.8)}]
+    set ntapTop [expr {$cmoL + 1.3}]
+    set wellTop [expr {$ntapTop + 0.18}]
+    set vssRail 0.4
+    set vddRail [expr {$ntapTop - 0.4}]
+    set vddTap  [expr {$ntapBot + 0.4}]
+
+    # fingers a side of the two tail rows and the loads
+    set tails   [size tail fingers]
+    set lower   [expr {($tails + 1) / 2}]
+    set upper   [expr {$tails / 2}]
+    set loads   [size load fingers]
+
+    # loads across, the diode island right of them
+    set loadPitch [size load pitch]
+    set loadLeft  [expr {-($loads + 0.5) * $loadPitch}]
+    set diodeLeft [expr {-$loadLeft + 0.9 + [size diode pitch]}]
+    set island    [expr {3 * [size input pitch] + 0.93}]
+
+    # Edges from the widest row, and no nearer than the right-hand m3
+    # columns allow.
+    set xRight [expr {max(($lower + 1) * [size tail pitch] + 1.55,
+                          $diodeLeft + 2.5 * [size diode pitch] + 2.0,
+                          1.5 * $island + 1.5 * [size input pitch] + 1.6,
+                          3 * [size triode pitch] + 1.6,
+                          16.6)}]
+    set xLeft  [expr {-$xRight}]
+    set xRing  [expr {$xRight - 0.4}]
+    set xVdd   10.5
+    set xOutn  12.6
+    set xCmo   14.1
+    set xOutp  15.6
+    set xVcm   6.5
+    set xTail  [expr {-$xRing}]
+
+    # ---- loads and CMFB diode
+
+    # ML1 (outn) and ML2 (outp) share the drain strips in turn, and the
+    # diode sits in its own island of the same well.
+    lassign [interdigitate $loads outn outp vdd cmi] strips gates
+    set loadTracks [dict create cmi $cmi cmo $cmoL outp $outpL outn $outnL]
+    row load $loadLeft $yLoad $strips $gates $loadTracks [dict create vdd $vddRail]
+    row diode $diodeLeft $yLoad {vdd vdd cmo cmo} {vdd cmo cmo} $loadTracks \
+        [dict create vdd $vddRail]
+
+    # ---- input pair
+
+    # Four islands, A B B A, each with a dummy at both ends tied to its strips.
+    set inputTracks [dict create outn $outnI outp $outpI s1 $s1I s2 $s2I inp $inp inn $inn]
+    foreach {place strips gates} {
+        -1.5 {outn outn s1 s1} {outn inp s1}
+        -0.5 {outp outp s2 s2} {outp inn s2}
+         0.5 {s2 s2 outp outp} {s2 inn outp}
+         1.5 {s1 s1 outn outn} {s1 inp outn}
+    } {
+        set x0 [expr {$place * $island - [size input pitch]}]
+        row input $x0 $yInput $strips $gates $inputTracks
     }
+
+    # ---- triode devices
+
+    # M3A, M4A, M4B, M3B in parallel between the sources, gates on the inputs.
+    set triodeStrips {s1 s1 s2 s1 s2 s1 s1}
+    set triodeGates  {s1 inp inn inn inp s1}
+    set triodeTracks [dict create s1 $s1T s2 $s2T inp $inp inn $inn]
+    row triode [expr {-2.5 * [size triode pitch]}] $yTriode $triodeStrips $triodeGates $triodeTracks
+
+    # ---- tail sinks
+
+    # MT1 (s1) and MT2 (s2) share the drain strips in turn over two rows. The
+    # upper row starts on s2, so that its centroid error cancels the lower's.
+    set tailTracks2 [dict create vss [list [expr {$yTail2 - 1.4}] [expr {$yTail2 + 1.4}]] \
+        s2 [expr {$yTail2 - 0.5}] s1 [expr {$yTail2 + 0.5}] vtail $vtail2]
+    set tailTracks1 [dict create vss [list [expr {$yTail1 - 1.4}] [expr {$yTail1 + 1.4}]] \
+        s2 [expr {$yTail1 - 0.5}] s1 [expr {$yTail1 + 0.5}] vtail $vtail1]
+    lassign [interdigitate $lower s1 s2 vss vtail] strips gates
+    row tail [expr {-($lower + 0.5) * [size tail pitch]}] $yTail2 $strips $gates $tailTracks2
+    lassign [interdigitate $upper s2 s1 vss vtail] strips gates
+    row tail [expr {-($upper + 0.5) * [size tail pitch]}] $yTail1 $strips $gates $tailTracks1
+
+    # ---- CMFB
+
+    # Cross-coupled quad: M1 (outp) and M2 (vcm) above, M4 (vcm) and M3 (outn)
+    # below, with their channel between the two rows.
+    set quadLeft [expr {$xVcm - 1.5 * [size senseA pitch]}]
+    set quadTracks [dict create tail2 $tail2 cmo $cmoQ tail1 $tail1]
+    row senseA $quadLeft $yA {vdd vdd tail1 cmo cmo} {vdd outp vcm cmo} \
+        [dict merge $quadTracks [dict create vcm $vcmA outp $outpA vdd $vddA]]
+    row senseB $quadLeft $yB {cmo cmo tail2 vdd vdd} {cmo vcm outn vdd} \
+        [dict merge $quadTracks [dict create vcm $vcmB outn $outnB vdd $vddB]]
+
+    # M5 (tail1) and M6 (tail2) share the source strip.
+    row sink [expr {-6.0 - 1.5 * [size sink pitch]}] $ySink \
+        {tail1 tail1 vss tail2 tail2} {tail1 vbias vbias tail2} \
+        [dict create tail1 $tail1 tail2 $tail2 vbias $vbias] [dict create vss $vssRail]
+
+    # ---- columns between rows
+
+    foreach side {-1 1} {
+        column outn [expr {$side * 6.0}] $outnI $outnL
+        column outp [expr {$side * 1.6}] $outpI $outpL
+        column s1   [expr {$side * 3.9}] [expr {$yTail2 + 0.5}] [expr {$yTail1 + 0.5}] $s1T $s1I
+        column s2   [expr {$side * 3.1}] [expr {$yTail2 - 0.5}] [expr {$yTail1 - 0.5}] $s2T $s2I
+    }
+    column vdd   $xVdd  $vddTap $vddA $vddB
+    column cmo   $xCmo  $cmoL $cmoQ
+    column outn  $xOutn $outnL $outnB
+    column outp  $xOutp $outpL $outpA
+    column vcm   $xVcm  $vcmB $vcmA
+    column vtail $xTail $vtail2 $vtail1
+    via1 $xVdd $vddTap
+
+    # tail sources to the ring
+    foreach y [list [expr {$yTail2 - 1.4}] [expr {$yTail2 + 1.4}] \
+                   [expr {$yTail1 - 1.4}] [expr {$yTail1 + 1.4}]] {
+        foreach x [list [expr {-$xRing}] $xRing] {
+            via1 $x $y
+            reach vss $y $x
+        }
+    }
+
+    # ---- tracks, wells, rings
+
+    set xPinL [expr {$xLeft + 0.2}]
+    set xPinR [expr {$xRight - 0.2}]
+    foreach {net y x} [list inp $inp $xPinL inn $inn $xPinL cmi $cmi $xPinL \
+            vbias $vbias $xPinL outn $outnL $xPinR outp $outpL $xPinR \
+            cmo $cmoL $xPinR vcm $vcmB $xPinR] {
+        reach $net $y $x
+    }
+
+    # Each s2 track takes the span of the s1 track beside it, so the two
+    # sources carry the same wire and cross the same columns.
+    foreach {y1 y2} [list [expr {$yTail2 + 0.5}] [expr {$yTail2 - 0.5}] \
+            [expr {$yTail1 + 0.5}] [expr {$yTail1 - 0.5}] $s1T $s2T $s1I $s2I] {
+        set ends [concat [dict get $spans [list s1 $y1]] [dict get $spans [list s2 $y2]]]
+        foreach x $ends {
+            reach s1 $y1 $x
+            reach s2 $y2 $x
+        }
+    }
+
+    dict for {key ends} $spans {
+        lassign $key net y
+        lassign $ends lo hi
+        rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
+    }
+
+    rect nwell [expr {$xLeft + 0.02}] $wellBot [expr {$xRight - 0.02}] $wellTop
+    ring psd psc $xLeft 0 $xRight $ptapTop
+    ring nsd nsc [expr {$xLeft + 0.2}] $ntapBot [expr {$xRight - 0.2}] $ntapTop
+
+    # The ring alone leaves the middle of the tail rows more than 15 um from
+    # a p-tap, which Magic's LU.2 refuses, so a bar joins its sides above
+    # each row.
+    foreach y [list $tapBar2 $tapBar1] {
+        tap psd psc [expr {$xLeft + 0.8}] $y [expr {$xRight - 0.8}] [expr {$y + 0.8}]
+    }
+
+    # ---- ports
+
+    pin inp   m2 $xPinL $inp
+    pin inn   m2 $xPinL $inn
+    pin cmi   m2 $xPinL $cmi
+    pin vbias m2 $xPinL $vbias
+    pin vtail m3 $xTail [expr {($vtail1 + $vtail2) / 2}]
+    pin outn  m2 $xPinR $outnL
+    pin outp  m2 $xPinR $outpL
+    pin cmo   m2 $xPinR $cmoL
+    pin vcm   m2 $xPinR $vcmB
+    pin vdd   m1 0 $vddRail
+    pin vss   m1 0 $vssRail
 }
-
-dict for {key ends} $spans {
-    lassign $key net y
-    lassign $ends lo hi
-    rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
-}
-
-rect nwell [expr {$xLeft + 0.02}] $wellBot [expr {$xRight - 0.02}] $wellTop
-ring psd psc $xLeft 0 $xRight $ptapTop
-ring nsd nsc [expr {$xLeft + 0.2}] $ntapBot [expr {$xRight - 0.2}] $ntapTop
-
-# The ring alone leaves the middle of the tail rows more than 15 um from a
-# p-tap, which Magic's LU.2 refuses, so a bar joins its sides between them.
-tap psd psc [expr {$xLeft + 0.8}] $tapBar [expr {$xRight - 0.8}] [expr {$tapBar + 0.8}]
-
-# ============================================================================
-# Ports
-# ============================================================================
-
-pin inp   m2 $xPinL $inp
-pin inn   m2 $xPinL $inn
-pin cmi   m2 $xPinL $cmi
-pin vbias m2 $xPinL $vbias
-pin vtail m3 $xTail [expr {($vtail1 + $vtail2) / 2}]
-pin outn  m2 $xPinR $outnL
-pin outp  m2 $xPinR $outpL
-pin cmo   m2 $xPinR $cmoL
-pin vcm   m2 $xPinR $vcmB
-pin vdd   m1 0 $vddRail
-pin vss   m1 0 $vssRail
 
 # ============================================================================
 # Output
 # ============================================================================
 
 file mkdir $out
-select top cell
-gds write $out/kgf_core.gds
+set column 0
+foreach name $cells {
+    makeDevices $column
+    drawCore $name
+    select top cell
+    gds write $out/$name.gds
+    incr column
+}
 quit -noprompt

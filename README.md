@@ -105,9 +105,9 @@ Python 3 with numpy, scipy and pytest (matplotlib for the plots), and
 | Command | Does |
 |---|---|
 | `bash .ci/run` | installs the Python packages, then runs `make test`, which is what CI runs |
-| `make test` | netlists the schematics, draws the core, runs pytest and `signoff run` on each configuration in signoff/, prints signoff/pending |
+| `make test` | netlists the schematics, draws the cores, runs pytest and `signoff run` on each configuration in signoff/, prints signoff/pending |
 | `make` | netlists and draws everything and runs the main benches at tt, printing the results table |
-| `make layout` | draws kgf_core with Magic into build/layout/ (`make layout-plot` redraws doc/figures/kgf_core_layout.png) |
+| `make layout` | draws kgf_core, kgf_core_t1 and kgf_core_t3 with Magic into build/layout/, one GDS a cell (`make layout-plot` redraws doc/figures/kgf_core_layout.png) |
 | `make model` | compiles the Verilog-A core model with OpenVAF into build/model/ |
 | `make fit` | extracts the drawn core, runs the core bench at tt and the ladder fit, which rewrites spice/kgf_ladder_params.spice |
 | `make blocks` | core block benches (triode ratio and wiring, tail current sweep, ss_cold headroom of every device, overdrive sweep, the triode kink of one device and of the core, noise budget by device group) and bias and DAC benches; needs matplotlib |
@@ -125,7 +125,7 @@ The build writes only under build/.
 | Path | Holds |
 |---|---|
 | xschem/ | leaf schematics and symbols: kgf_transconductor, kgf_cmfb, kgf_core, kgf_bias, kgf_trim_dac |
-| layout/ | the Magic script that draws kgf_core, and its plot script |
+| layout/ | the Magic script that draws kgf_core and its terminations from one size table, and its plot script |
 | spice/ | hand-written ladder and top, and the generated ladder parameters |
 | model/ | the Verilog-A core model |
 | design/ | the ladder fit and the datasheet's curves |
