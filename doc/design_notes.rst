@@ -800,9 +800,22 @@ netgen, mid being the extra net), and DRC passed. core_hd3 read -30.7,
 -27.4 and -33.1 dBc at tt, ss_cold and ff_hot. The series devices also
 lower G, so the trim search stops at code 15.
 
-The filter figures below were taken before the terminations became scaled
-copies of the core, with kgf_core alone patched, and have not been taken
-again. In ``signoff run signoff/filter.toml`` on the resized core, the entry
+On the same patched copy, ``signoff sim signoff/filter.toml hd3`` read
+-46.0, -27.1 and -42.3 dBc at tt, ss_cold and ff_hot, all at code 15
+(cutoff 417, 313 and 571 kHz at that code), so series_triode_hd3 still
+fails the hd3 row by value at ss_cold. ``signoff sim signoff/filter.toml
+model --corner tt`` read model_hd3 at -48.2 dBc, inside its -45 dBc limit,
+so series_triode_model is no longer caught. The series form halves the
+signal core's G at tt (26.99 against 51.72 uS), and the trim search stops
+at code 15 with the cutoff near 417 kHz. A copy with kgf_core's
+column alone patched (schematic and layout, the terminations untouched)
+passed LVS on all three cells and read model_hd3 at -46.4 dBc and hd3 at
+-48.4 dBc at tt, so patching one cell does not restore the catch either.
+The fault entry needs a new target, which is left open here.
+
+The figures below were taken before the terminations became scaled copies
+of the core, with the transconductor schematic alone patched. In
+``signoff run signoff/filter.toml`` on the resized core, the entry
 series_triode_hd3 fails the hd3 row by value at tt and ss_cold (-34.4 and
 -33.9 dBc, all three at code 15; ff_hot stays at -41.9 dBc, inside -40),
 and series_triode_model fails model_hd3 at -38.8 dBc. ``make fit`` cannot run on the patched copy,
