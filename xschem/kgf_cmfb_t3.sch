@@ -6,9 +6,9 @@ S {}
 E {}
 T {kgf_cmfb_t3.sch : common-mode feedback of t3, scaled by Gt3/G} -420 -560 0 0 0.4 0.4 {}
 
-T {tails 1.57/2 on vbias and diode 1.755/1.5 at 0.39 of the core's width, so the
+T {tails 1.66/2 on vbias and diode 1.86/1.5 at 0.415 of the core's width, so the
 load-to-diode ratio and the output common mode stay. The pairs keep the
-0.42/2 minimum width, over the 0.39 um that scaling gives} -60 -120 0 0 0.2 0.2 {}
+0.42/2 minimum width, over the 0.415 um that scaling gives} -60 -120 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=outn}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=vcm}
@@ -36,17 +36,17 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=cmo}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=vcm}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=tail2}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M5 L=2 W=1.57 nf=1 mult=1 ad=0.4553 as=0.4553 pd=3.72 ps=3.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M5 L=2 W=1.66 nf=1 mult=1 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l17 lab=tail1}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l18 lab=vbias}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M6 L=2 W=1.57 nf=1 mult=1 ad=0.4553 as=0.4553 pd=3.72 ps=3.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M6 L=2 W=1.66 nf=1 mult=1 ad=0.4814 as=0.4814 pd=3.9 ps=3.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l21 lab=tail2}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l22 lab=vbias}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M7 L=1.5 W=1.755 nf=1 mult=1 ad=0.5089 as=0.5089 pd=4.09 ps=4.09 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M7 L=1.5 W=1.86 nf=1 mult=1 ad=0.5394 as=0.5394 pd=4.3 ps=4.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l26 lab=cmo}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l27 lab=cmo}
