@@ -7,16 +7,9 @@
 import argparse
 import os
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "filter.limits.toml"
-
-
-def corners():
-    with open(LIMITS, "rb") as handle:
-        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+from config import corners
 
 
 def header(corner, temp=None, vdd=None):
@@ -57,11 +50,17 @@ def header(corner, temp=None, vdd=None):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("corner")
+    parser.add_argument("corner", nargs="?")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--names", action="store_true", help="print the names of the corners, one a line")
     args = parser.parse_args()
     table = corners()
+    if args.names:
+        print("\n".join(table))
+        return
+    if args.corner is None:
+        parser.error("a corner or --names is needed")
     if args.corner not in table:
         raise SystemExit(f"corner.py: unknown corner {args.corner!r} (have {', '.join(table)})")
     sys.stdout.write(header(table[args.corner], args.temp, args.vdd))

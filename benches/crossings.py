@@ -8,8 +8,9 @@ import csv
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from config import load
 
 ROOT   = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
@@ -19,21 +20,7 @@ JOBS   = 4
 FIGURES = re.compile(r"^\w+=[^,]*(, \w+=[^,]*)*$")
 
 
-# ---- configuration ---------------------------------------------------------
-
-def load(path):
-    """Benches, rows and corners of a configuration, its includes first."""
-    data = tomllib.loads((ROOT / path).read_text())
-    own = {key: data.get(key, []) for key in ("bench", "spec", "corner")}
-    merged = {key: [] for key in own}
-    includes = data.get("include", [])
-    for name in [includes] if isinstance(includes, str) else includes:
-        for key, items in load(name)["all"].items():
-            merged[key] += items
-    for key in own:
-        merged[key] += own[key]
-    return {"all": merged, "own": own}
-
+# ---- rows and limits -------------------------------------------------------
 
 def limit_text(row):
     if "min" in row and "max" in row:

@@ -15,7 +15,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from config import corner_names  # noqa: E402
 from measure import rawfile, tones  # noqa: E402
 
 OUT = ROOT / "build" / "checks"
@@ -114,7 +116,7 @@ def report(name, corner, lines):
 def main():
     parser = argparse.ArgumentParser(description="recorded checks of the whole filter")
     parser.add_argument("check", choices=("swing", "cmstep", "all"))
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", choices=corner_names())
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     for name, check in (("swing", swing), ("cmstep", cmstep)):

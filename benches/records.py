@@ -3,9 +3,10 @@
 # records.py : long records on the model ladder and the transistors
 # ============================================================================
 """Usage: records.py {fit,amplitude,frequency,spectrum,transistors,range,figure,all}
-[--corner tt,ss_cold,ff_hot]. Tables in build/records/, figures in doc/figures/.
-fit, amplitude, transistors and range run at every corner named (all three by
-default), frequency and spectrum at the first one named (tt by default)."""
+[--corner tt,ss_cold,...]. Tables in build/records/, figures in doc/figures/.
+fit, amplitude, transistors and range run at every corner named (every corner
+of the lock by default), frequency and spectrum at the first one named (tt by
+default)."""
 
 import argparse
 import hashlib
@@ -33,13 +34,15 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
+from config import LIMITS, corner_names  # noqa: E402
 from trim import run_deck  # noqa: E402
 from measure import hd3, rawfile, tones  # noqa: E402
 
 OUT = ROOT / "build" / "records"
 FIGURES = ROOT / "doc" / "figures"
 CONFIG = "signoff/filter.toml"
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = corner_names()
+COLOURS = ("tab:blue", "tab:green", "tab:orange", "tab:purple", "tab:brown")
 WORKERS = 3
 
 # ---- record settings
@@ -847,7 +850,7 @@ def range_table(corner, run, noise, start):
 # ---- datasheet figure ------------------------------------------------------
 
 def plot_amplitude():
-    colours = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:orange"}
+    colours = {name: COLOURS[index % len(COLOURS)] for index, name in enumerate(CORNERS)}
     fig, panels = plt.subplots(1, 2, figsize=(8, 4), sharey=True)
     drawn = []
     for axes, column, name in zip(panels, ("hd3_dbc", "thd_dbc"), ("HD3", "THD")):
@@ -908,8 +911,8 @@ def main():
     parser.add_argument("record", choices=("fit", "amplitude", "frequency", "spectrum",
                                            "transistors", "range", "figure", "all"))
     parser.add_argument("--corner", default=None,
-                        help="comma list of corners (default all three, and tt for frequency "
-                             "and spectrum, which take the first one named)")
+                        help="comma list of corners (default every corner of the lock, and tt "
+                             "for frequency and spectrum, which take the first one named)")
     args = parser.parse_args()
     os.environ["SPICE_USERINIT_DIR"] = str(ROOT / "benches" / "spiceinit")
     OUT.mkdir(parents=True, exist_ok=True)
@@ -917,6 +920,9 @@ def main():
         raise SystemExit(f"records.py: no compiled model {model.OSDI}, run make model")
 
     corners = args.corner.split(",") if args.corner else list(CORNERS)
+    unknown = [name for name in corners if name not in CORNERS]
+    if unknown:
+        parser.error(f"no corner {', '.join(unknown)} in {LIMITS} (have {', '.join(CORNERS)})")
     first = corners[0] if args.corner else "tt"
     start = time.monotonic()
     if args.record in ("fit", "all"):

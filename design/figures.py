@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT))
 
 sys.path.insert(0, str(ROOT / "benches"))
 
+from config import corner_names  # noqa: E402
 from design.ladder_fit import ideal_response  # noqa: E402
 from trim import run_deck  # noqa: E402
 from measure import rawfile, response, tones  # noqa: E402
@@ -30,7 +31,7 @@ from measure import rawfile, response, tones  # noqa: E402
 # ---- runs
 CONFIG   = "signoff/filter.toml"
 WORK     = ROOT / "build" / "figures"
-CORNERS  = ("tt", "ss_cold", "ff_hot")
+CORNERS  = tuple(corner_names())
 RUNS     = {"trim": CORNERS, "noise": ("tt",), "hd3": ("tt",)}
 DENSITY  = WORK / "noise_density"
 EXTRACTED = "kgf_core, extracted by Magic"
@@ -56,7 +57,8 @@ FIGURES   = ROOT / "doc" / "figures"
 SIZE      = (6.4, 4.0)
 DPI       = 120
 MAX_BYTES = 300_000
-COLORS    = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+PALETTE   = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:brown")
+COLORS    = {name: PALETTE[index % len(PALETTE)] for index, name in enumerate(CORNERS)}
 
 
 # ============================================================================

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# run.sh : bias and DAC block benches at the three corners
+# run.sh : bias and DAC block benches at every corner
 # ============================================================================
 set -euo pipefail
 mkdir -p build/blocks
@@ -10,7 +10,8 @@ export SPICE_USERINIT_DIR="$PWD/benches/spiceinit"
 sed 's/^XMSTART vbp /XMSTART startup_open /' build/netlist/kgf_bias.spice > build/netlist/kgf_bias_nostart.spice
 grep -q '^XMSTART startup_open ' build/netlist/kgf_bias_nostart.spice
 
-for corner in tt ss_cold ff_hot; do
+corners=$(python3 benches/corner.py --names)
+for corner in $corners; do
   python3 benches/corner.py "$corner" > "build/blocks/$corner.spice"
   for deck in bias_op bias_startup dac_code; do
     sed "s#build/blocks/tt.spice#build/blocks/$corner.spice#" "benches/blocks/$deck.sp" > "build/blocks/${deck}_$corner.sp"

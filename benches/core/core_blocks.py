@@ -19,7 +19,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from config import corner_names  # noqa: E402
 from measure import rawfile, tones  # noqa: E402
 
 OUT = ROOT / "build" / "blocks"
@@ -27,7 +29,8 @@ NETLIST = ROOT / "build" / "netlist" / "kgf_core.spice"
 BOLTZMANN = 1.380649e-23
 NOMINAL_TAIL = 27e-6                     # nine units of 3 uA a side
 RATIOS = (0.12, 0.14, 0.16)              # (W/L) triode / (W/L) input
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = corner_names()
+NAME_WIDTH = max(8, *map(len, CORNERS))
 GATE = 0.9                               # vcm, the triode gate at vd = 0
 KINK_GATE_SOURCE = (0.45, 0.6, 0.7, 0.8)
 KINK_AMPLITUDES = (0.0125, 0.025, 0.05, 0.1, 0.2)
@@ -424,10 +427,10 @@ def kink():
         results = list(pool.map(one, cases))
     lines = [f"{triode.name} alone, {triode.model} W = {triode.size('W')} L = {triode.size('L')} "
              f"nf = {triode.size('nf')}, gate {GATE} V, bulk 0, vds +-60 mV in 0.5 mV",
-             f"{'corner':8s} {'Vc V':>6s}  {'Vgs V':>6s}  {'Vov V':>6s}  {'g0 uS':>7s}  {'kappa 1/V':>9s}"]
+             f"{'corner':{NAME_WIDTH}s} {'Vc V':>6s}  {'Vgs V':>6s}  {'Vov V':>6s}  {'g0 uS':>7s}  {'kappa 1/V':>9s}"]
     for corner, centre, vth, g0, kappa in results:
         mark = "  core" if centre == centres[corner] else ""
-        lines.append(f"{corner:8s} {centre:6.3f}  {GATE - centre:6.3f}  {GATE - centre - vth:6.3f}"
+        lines.append(f"{corner:{NAME_WIDTH}s} {centre:6.3f}  {GATE - centre:6.3f}  {GATE - centre - vth:6.3f}"
                      f"  {g0 * 1e6:7.3f}  {kappa:9.3f}{mark}")
     report("kink", lines)
 
@@ -449,11 +452,11 @@ write {raw}.raw icore
 
     with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(one, CORNERS))
-    lines = [f"{'':39s}HD3 dBc at a peak vd (mV) of",
-             f"{'corner':8s} {'G uS':>6s}  {'jump/G 1/V':>10s}  {'half 1/V':>8s}"
+    lines = [f"{'':{NAME_WIDTH + 31}s}HD3 dBc at a peak vd (mV) of",
+             f"{'corner':{NAME_WIDTH}s} {'G uS':>6s}  {'jump/G 1/V':>10s}  {'half 1/V':>8s}"
              + "".join(f"  {amplitude * 1e3:6g}" for amplitude in KINK_AMPLITUDES)]
     for corner, g, jump, hd3 in results:
-        lines.append(f"{corner:8s} {g * 1e6:6.2f}  {jump:10.3f}  {jump / 2:8.3f}"
+        lines.append(f"{corner:{NAME_WIDTH}s} {g * 1e6:6.2f}  {jump:10.3f}  {jump / 2:8.3f}"
                      + "".join(f"  {value:6.1f}" for value in hd3))
     report("kink_core", lines)
 
