@@ -6,9 +6,10 @@ XSCHEM_RC   := xschem/xschemrc
 NETLIST_DIR := build/netlist
 CELLS       := kgf_core kgf_core_t1 kgf_core_t3 kgf_bias kgf_trim_dac
 NETLISTS    := $(CELLS:%=$(NETLIST_DIR)/%.spice)
-BENCHES     := trim function hd3 noise psrr cmfb startup power outcm model
+BENCHES     ?=
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER      ?= tt
+JOBS        ?= $(shell nproc 2>/dev/null || echo 4)
 PYTHON      ?= python3
 FIT_CORE    ?= build/extracted/kgf_core.spice
 export HOME ?= /tmp
@@ -46,17 +47,11 @@ fit: netlist build/extracted/kgf_core.spice
 	$(PYTHON) design/ladder_fit.py --core $(FIT_CORE)
 
 # ---- main benches at one corner, results table
-# Every bench runs, then the target fails if any of them missed a row or
-# gave no figure.
+# Every bench of the configuration (or BENCHES) runs in one signoff sim. The
+# target fails on a failed run or on a missed row that signoff/pending does
+# not list.
 typical: netlist layout model
-	@rm -f build/typical.txt
-	@failed=""; for bench in $(BENCHES); do \
-	  signoff sim signoff/filter.toml $$bench --corner $(CORNER) > build/typical.$$bench.txt 2>&1 \
-	    || failed="$$failed $$bench"; \
-	  cat build/typical.$$bench.txt | tee -a build/typical.txt; \
-	done; \
-	echo; grep '^row ' build/typical.txt; \
-	[ -z "$$failed" ] || { echo "typical: missed or failed:$$failed"; exit 1; }
+	$(PYTHON) benches/typical.py $(BENCHES) --corner $(CORNER) -j $(JOBS)
 
 # ---- block benches, results recorded in doc/design_notes.rst
 blocks: netlist

@@ -106,7 +106,7 @@ Python 3 with numpy, scipy and pytest (matplotlib for the plots), and
 |---|---|
 | `bash .ci/run` | installs the Python packages, then runs `make test`, which is what CI runs |
 | `make test` | netlists the schematics, draws the core, runs pytest and `signoff run` on each configuration in signoff/, prints signoff/pending |
-| `make` | netlists and draws everything and runs the main benches at tt, printing the results table |
+| `make` | netlists and draws everything, runs every bench of signoff/filter.toml at tt in one `signoff sim` and prints the results table; it fails on a failed run or on a missed row that signoff/pending does not list (`CORNER`, `BENCHES` and `JOBS` set the corners, the benches and the parallel runs) |
 | `make layout` | draws kgf_core with Magic into build/layout/ (`make layout-plot` redraws doc/figures/kgf_core_layout.png) |
 | `make model` | compiles the Verilog-A core model with OpenVAF into build/model/ |
 | `make fit` | extracts the drawn core, runs the core bench at tt and the ladder fit, which rewrites spice/kgf_ladder_params.spice |
