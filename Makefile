@@ -54,9 +54,11 @@ typical: netlist layout model
 	$(PYTHON) benches/typical.py $(BENCHES) --corner $(CORNER) -j $(JOBS)
 
 # ---- block benches, results recorded in doc/design_notes.rst
+# The bias and DAC benches run first, because the core's last step, the
+# finger check, stops the target when a device fails it.
 blocks: netlist
-	$(PYTHON) benches/core/core_blocks.py all
 	bash benches/blocks/run.sh
+	$(PYTHON) benches/core/core_blocks.py all
 
 # ---- whole-filter checks outside CI, results recorded in doc/design_notes.rst
 checks: netlist build/extracted/kgf_core.spice

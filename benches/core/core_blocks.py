@@ -2,7 +2,7 @@
 # ============================================================================
 # core_blocks.py : block benches of one kgf_core
 # ============================================================================
-"""Usage: core_blocks.py {flat,sweep,headroom,overdrive,kink,kink_core,noise,all}. Results in build/blocks/."""
+"""Usage: core_blocks.py {flat,sweep,headroom,overdrive,kink,kink_core,noise,fingers,all}. Results in build/blocks/."""
 
 import functools
 import math
@@ -94,9 +94,9 @@ class Device:
 
 
 @functools.lru_cache(maxsize=None)
-def core_devices():
+def core_devices(netlist=NETLIST, top="kgf_core"):
     cells, cards = {}, None
-    for line in NETLIST.read_text().splitlines():
+    for line in netlist.read_text().splitlines():
         if line.startswith("+") and cards:
             cards[-1] += " " + line[1:].strip()
             continue
@@ -125,9 +125,11 @@ def core_devices():
                 devices.append(Device(words[0], path, cell, tuple(nodes[:-1]),
                                       target[len("sky130_fd_pr__"):], params))
 
-    walk("kgf_core", "")
+    if top not in cells:
+        raise SystemExit(f"core_blocks.py: no .subckt {top} in {netlist}")
+    walk(top, "")
     if not devices:
-        raise SystemExit(f"core_blocks.py: no kit devices under kgf_core in {NETLIST}")
+        raise SystemExit(f"core_blocks.py: no kit devices under {top} in {netlist}")
     return devices
 
 
@@ -579,6 +581,126 @@ write {{raw}}.raw icore
     report("overdrive", lines)
 
 
+# ---- multi-finger devices against single fingers
+# The schematic's device has nf fingers, and the extracted layout simulates
+# nf single fingers of W/nf. The kit's pfet_01v8_lvt picks a wrong or broken
+# model bin at some (W, nf), and its corner shift of Vth is scaled by the
+# instance's total width, so each multi-finger device of the three cells is
+# simulated alone against both at every corner.
+FINGER_CELLS = ("kgf_core", "kgf_core_t1", "kgf_core_t3")
+FINGER_BIAS  = 0.9                       # Vgs and Vds, magnitudes
+FINGER_RAIL  = 1.8                       # source and bulk of a PMOS
+FINGER_RATIO = (0.98, 1.02)              # nf device over nf single fingers
+DIFFUSION    = 0.29                      # source and drain length, as the kit's symbols
+
+FINGER_BENCH = """finger check {name}
+.include {header}
+vg g 0 {gate}
+vd d 0 {drain}
+vs s 0 {source}
+{devices}
+.control
+set num_threads=1
+op
+let id = abs(i(vd))
+print id
+.endc
+.end
+"""
+
+
+# The reference devices keep the netlisted nrd, nrs, sa, sb and sd, so that
+# only the fingering differs. Extracted cards carry none of them, which moves
+# a pfet_01v8_lvt finger's current by about 0.5% at ss_cold.
+def finger_size(device, width, count):
+    """The netlisted device's parameters at another width and finger count, junctions as xschem writes them."""
+    params = dict(word.split("=", 1) for word in device.params.split() if not word.startswith(("mult=", "m=")))
+    finger = width / count
+    pairs = int((count + 1) / 2)
+    area, perimeter = pairs * finger * DIFFUSION, 2 * pairs * (finger + DIFFUSION)
+    params.update(W=f"{width:g}", nf=str(count), ad=f"{area:.4g}", pd=f"{perimeter:.4g}")
+    params["as"], params["ps"] = params["ad"], params["pd"]
+    return " ".join(f"{key}={value}" for key, value in params.items())
+
+
+def finger_variants(device):
+    width, count = float(device.size("W")), int(device.size("nf"))
+    return {"nf": [finger_size(device, width, count)],
+            "single": [finger_size(device, width, 1)],
+            "split": [finger_size(device, width / count, 1)] * count}
+
+
+def fingers():
+    groups = {}
+    for cell in FINGER_CELLS:
+        for device in core_devices(ROOT / "build" / "netlist" / f"{cell}.spice", cell):
+            if int(device.size("nf")) > 1:
+                key = (device.model, float(device.size("W")), device.size("L"), int(device.size("nf")))
+                groups.setdefault(key, []).append((cell, device))
+    if not groups:
+        raise SystemExit("core_blocks.py: no device with nf > 1 in " + ", ".join(FINGER_CELLS))
+
+    def one(case):
+        key, corner, variant = case
+        model, width, length, count = key
+        device = groups[key][0][1]
+        pmos = model.startswith("pfet")
+        source = FINGER_RAIL if pmos else 0.0
+        gate = source - FINGER_BIAS if pmos else FINGER_BIAS
+        cards = [f"x{index} d g s s sky130_fd_pr__{model} {params}"
+                 for index, params in enumerate(finger_variants(device)[variant])]
+        name = f"fingers_{model}_{width:g}_{length}_{count}_{corner}_{variant}"
+        deck = FINGER_BENCH.format(name=name, header=corner_header(corner), gate=gate, drain=gate,
+                                   source=source, devices="\n".join(cards))
+        # a broken bin stops ngspice, and that must land in the table, not end the step
+        try:
+            return case, run_deck(name, deck).get("id"), None
+        except SystemExit as error:
+            log = (OUT / f"{name}.log").read_text()
+            cause = next((line.strip() for line in log.splitlines()
+                          if re.search(r"not positive|could not find|^Error:", line)), "")
+            return case, None, f"{error}: {cause}" if cause else str(error)
+
+    variants = ("nf", "single", "split")
+    cases = [(key, corner, variant) for key in groups for corner in CORNERS for variant in variants]
+    with ThreadPoolExecutor(2) as pool:
+        results = {case: (current, error) for case, current, error in pool.map(one, cases)}
+
+    low, high = FINGER_RATIO
+    lines = [f"Vgs = Vds = {FINGER_BIAS} V, PMOS source and bulk at {FINGER_RAIL} V, currents in uA,"
+             f" ratio = nf device / nf fingers of W/nf, within {low} to {high}",
+             f"{'model':14s} {'W um':>6s} {'L um':>4s} {'nf':>3s}  {'corner':{NAME_WIDTH}s}"
+             f"  {'nf device':>9s}  {'W nf=1':>9s}  {'nf x W/nf':>9s}  {'ratio':>6s}"]
+    failures = []
+    for key in groups:
+        model, width, length, count = key
+        for corner in CORNERS:
+            currents, errors = [], []
+            for variant in variants:
+                current, error = results[(key, corner, variant)]
+                currents.append(current)
+                if error or current is None:
+                    errors.append(f"{variant}: {error or 'no current printed'}")
+            ratio = currents[0] / currents[2] if not errors and currents[2] > 0 else None
+            failed = ratio is None or not low <= ratio <= high
+            if failed:
+                reading = f"ratio {ratio:.4f}" if ratio is not None else "no current in the fingers"
+                failures.append(f"{model} W={width:g} L={length} nf={count} at {corner}: "
+                                + ("; ".join(errors) or reading))
+            cells = [f"{current * 1e6:9.3f}" if current is not None else f"{'error':>9s}"
+                     for current in currents]
+            lines.append(f"{model:14s} {width:6g} {length:>4s} {count:3d}  {corner:{NAME_WIDTH}s}  "
+                         + "  ".join(cells) + (f"  {ratio:6.3f}" if ratio is not None else f"  {'-':>6s}")
+                         + ("  FAIL" if failed else ""))
+    lines.append("")
+    for (model, width, length, count), places in groups.items():
+        names = ", ".join(f"{cell} {device.path}" for cell, device in places)
+        lines.append(f"{model} W={width:g} L={length} nf={count}: {names}")
+    report("fingers", lines)
+    if failures:
+        raise SystemExit("core_blocks.py: finger check failed\n  " + "\n  ".join(failures))
+
+
 def report(name, lines):
     text = "\n".join(lines) + "\n"
     (OUT / f"{name}.txt").write_text(text)
@@ -591,7 +713,7 @@ def main():
         raise SystemExit(f"core_blocks.py: {NETLIST} missing, run `make netlist`")
     which = sys.argv[1] if len(sys.argv) > 1 else "all"
     steps = {"flat": flat, "sweep": sweep, "headroom": headroom, "overdrive": overdrive, "kink": kink,
-             "kink_core": kink_core, "noise": noise}
+             "kink_core": kink_core, "noise": noise, "fingers": fingers}
     if which not in steps and which != "all":
         raise SystemExit(__doc__)
 

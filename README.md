@@ -110,7 +110,7 @@ Python 3 with numpy, scipy and pytest (matplotlib for the plots), and
 | `make layout` | draws kgf_core with Magic into build/layout/ (`make layout-plot` redraws doc/figures/kgf_core_layout.png) |
 | `make model` | compiles the Verilog-A core model with OpenVAF into build/model/ |
 | `make fit` | extracts the drawn core, runs the core bench at tt and the ladder fit, which rewrites spice/kgf_ladder_params.spice |
-| `make blocks` | core block benches (triode ratio and wiring, tail current sweep, ss_cold headroom of every device, overdrive sweep, the triode kink of one device and of the core, noise budget by device group) and bias and DAC benches at every corner; needs matplotlib |
+| `make blocks` | core block benches (triode ratio and wiring, tail current sweep, ss_cold headroom of every device, overdrive sweep, the triode kink of one device and of the core, noise budget by device group, every multi-finger device of kgf_core, kgf_core_t1 and kgf_core_t3 against nf = 1 devices at every corner) and bias and DAC benches at every corner; needs matplotlib |
 | `make checks` | node swing at 900 kHz and a common-mode step on the extracted core, outside CI |
 | `make crossings` | every filter bench once at the six corner crossings of benches/crossings.toml and at the kink's worst corner, outside CI |
 | `make records` | long records on the model ladder and the transistor filter at every corner (THD against amplitude, frequency record, 2^16-point spectra, dynamic range), outside CI |
