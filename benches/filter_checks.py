@@ -15,12 +15,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from config import corner_names  # noqa: E402
 from measure import rawfile, tones  # noqa: E402
 
 OUT = ROOT / "build" / "checks"
-# the drawn core as extracted, the other cells as netlisted
-CELLS = ("build/extracted/kgf_core.spice", "build/netlist/kgf_bias.spice",
+# the drawn cores as extracted, the other cells as netlisted
+CELLS = ("build/extracted/kgf_core.spice", "build/extracted/kgf_core_t1.spice",
+         "build/extracted/kgf_core_t3.spice", "build/netlist/kgf_bias.spice",
          "build/netlist/kgf_trim_dac.spice")
 
 
@@ -114,7 +117,7 @@ def report(name, corner, lines):
 def main():
     parser = argparse.ArgumentParser(description="recorded checks of the whole filter")
     parser.add_argument("check", choices=("swing", "cmstep", "all"))
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", choices=corner_names())
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     for name, check in (("swing", swing), ("cmstep", cmstep)):
