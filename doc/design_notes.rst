@@ -1668,3 +1668,54 @@ the worst CMFB margin fell to 39.7 deg at ff_hot, node 1, code 0. Node 1
 carries five cores' CMFB on one node and needed the most. The grounded MIM
 went to 28, 14 and 8 pF a side, and the worst margin is 61.1 deg (section
 2.17.2).
+
+3.27 Narrow triode fingers in t3
+--------------------------------
+
+t3 first kept two triode fingers per input at 0.39 of the core's width
+(0.77/4), in A B B A as the core. Its Gt3/G then spread 5.3% over the five
+corners (0.369 at ss_cold to 0.388 at ff_hot and ff_hot_rchigh, core bench
+at each corner's code, schematics), because a 0.77 um lvt finger lies in
+another width bin than the core's 1.96 um and its threshold moves
+differently with process and temperature. One finger per input at the same
+total width (1.53/4) spread 1.5%, and one input finger a side instead of
+two made it worse (8.3%). t3 therefore has one triode finger per input, and
+its input pair keeps two units a side in A B B A.
+
+3.28 t3's static curve off the core's
+-------------------------------------
+
+With one 1.53/4 triode finger per input, t3's static HD3 at 200 mV peak ran
+4 dB over the core's at the cold corners (-40.2 against -44.1 dBc at
+ss_cold_rclow, -44.2 against -47.5 dBc at ss_cold), because its narrow input
+units (1.37 um) are weaker against the triode than the core's 3.5 um ones,
+so its flat-Gm ratio sat higher. A sweep of the triode width (1.3, 1.4,
+1.45, 1.53 um) put t3 within 1 dB of the core at tt, ss_cold and
+ss_cold_rclow at 1.4 um, with Gt3/G falling to 0.372. Every width of t3 was
+then raised by 6% to meet the fit's Gt3/G, which gives 1.45/1 input units and
+a 1.48/4 triode finger (section 2.18).
+
+3.29 The fit's mirror member
+----------------------------
+
+The magnitude fixes only four of the five fitted values, and the family
+holds a member with t1 and t3 swapped (Gt1/G = 0.37, Gt3/G = 1.35) at the
+same error. Once node 1's loss became three cores' go and t1's scaled one,
+the fit's weak pull towards full loss absorption picked that member, and
+the gain centring then walked further along it. The pull now draws the two
+terminations towards the drawn cells' measured Gt, so the fit lands on the
+member nearest to them and only a width correction of about 1% is left.
+
+3.30 Multi-finger loads off their single fingers at ss
+------------------------------------------------------
+
+The finger check first judged every multi-finger device against its single
+fingers within 2% at every corner, and every pfet_01v8_lvt load and diode
+read 2.0 to 3.3% high at ss_cold and ss_cold_rclow, the landed 13.5/9 load
+included. No bin is broken: tt reads 1.000 and ff 0.99. The kit scales its
+corner shift of Vth (delvto) by the instance's total width and area, so nf
+fingers in one instance get a smaller shift than nf single instances of
+W/nf. The check now holds 2% at tt, where only the bins act, and 5% at the
+other process corners. A broken bin gives an error or a current off by tens
+of percent, which either limit catches. The extracted cores simulate single
+fingers, so the sign-off sees the single-finger current.
