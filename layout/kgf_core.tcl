@@ -11,18 +11,19 @@ set out build/layout
 # ============================================================================
 
 # Each cell's entry is fingers x finger width / length, in um. Loads and
-# tails count fingers a side, the input pair and triode devices two fingers
-# a side in A B B A, and every other group one finger a device.
+# tails count fingers a side, the CMFB diode its fingers, the input pair two
+# fingers a side in A B B A, the triode devices one or two fingers for each
+# input, and every other group one finger a device.
 #   group   model          gate     contact  kgf_core   kgf_core_t1  kgf_core_t3
 set sizes {
-    load    pfet_01v8_lvt  pfetlvt  bottom   9x1.5/1    12x1.49/1    3x1.76/1
-    diode   pfet_01v8_lvt  pfetlvt  bottom   1x1.3/1    1x1.72/1     1x0.51/1
-    input   nfet_01v8_lvt  nfetlvt  bottom   2x3.5/1    2x4.62/1     2x1.37/1
-    triode  nfet_01v8_lvt  nfetlvt  top      2x1.96/4   2x2.59/4     2x0.77/4
-    tail    nfet_01v8      nfet     top      9x16/4     12x15.85/4   4x14.1/4
-    senseA  nfet_01v8_lvt  nfetlvt  top      1x1/2      1x1.32/2     1x0.42/2
-    senseB  nfet_01v8_lvt  nfetlvt  bottom   1x1/2      1x1.32/2     1x0.42/2
-    sink    nfet_01v8      nfet     top      1x4/2      1x5.28/2     1x1.57/2
+    load    pfet_01v8_lvt  pfetlvt  bottom   27x1.5/1.5 36x1.47/1.5  11x1.52/1.5
+    diode   pfet_01v8_lvt  pfetlvt  bottom   3x1.5/1.5  4x1.47/1.5   1x1.86/1.5
+    input   nfet_01v8_lvt  nfetlvt  bottom   2x3.5/1    2x4.57/1     2x1.45/1
+    triode  nfet_01v8_lvt  nfetlvt  top      2x1.96/4   2x2.56/4     1x1.48/4
+    tail    nfet_01v8      nfet     top      9x16/4     12x15.68/4   4x14.94/4
+    senseA  nfet_01v8_lvt  nfetlvt  top      1x1/2      1x1.31/2     1x0.42/2
+    senseB  nfet_01v8_lvt  nfetlvt  bottom   1x1/2      1x1.31/2     1x0.42/2
+    sink    nfet_01v8      nfet     top      1x4/2      1x5.22/2     1x1.66/2
 }
 set cells {kgf_core kgf_core_t1 kgf_core_t3}
 
@@ -122,8 +123,14 @@ proc makeDevices {column} {
         if {![regexp {^(\d+)x([0-9.]+)/([0-9.]+)$} $entry -> fingers w l]} {
             error "size of $name unreadable: $entry"
         }
-        set drawn [expr {$name in {load tail} ? $fingers : ($name in {input triode} ? 2 : 1)}]
-        if {$fingers != $drawn || ($name eq "tail" && $fingers < 2)} {
+        switch $name {
+            load - tail { set drawn [expr {$fingers >= 2}] }
+            diode       { set drawn [expr {$fingers >= 1}] }
+            input       { set drawn [expr {$fingers == 2}] }
+            triode      { set drawn [expr {$fingers in {1 2}}] }
+            default     { set drawn [expr {$fingers == 1}] }
+        }
+        if {!$drawn} {
             error "$name: $fingers fingers cannot be drawn"
         }
         set top [expr {$side eq "top"}]
@@ -232,6 +239,60 @@ proc interdigitate {fingers first second source gate} {
     return [list $strips $gates]
 }
 
+# Diode-connected fingers between vdd and a drain net, vdd on the left, with
+# a dummy at both ends.
+proc diodeFingers {fingers drain} {
+    set strips {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend strips [expr {$i % 2 ? $drain : "vdd"}]
+    }
+    set strips [concat [lindex $strips 0] $strips [lindex $strips end]]
+    set gates [concat [lindex $strips 0] [lrepeat $fingers $drain] [lindex $strips end]]
+    return [list $strips $gates]
+}
+
+# Summed finger offset of the first device less the second's, in pitches,
+# for a row drawn by interdigitate
+proc skew {fingers} {
+    lassign [interdigitate $fingers a b s g] strips gates
+    set centre [expr {([llength $gates] - 1) / 2.0}]
+    set total 0.0
+    for {set i 0} {$i < [llength $gates]} {incr i} {
+        set pair [lrange $strips $i [expr {$i + 1}]]
+        if {"s" ni $pair} {
+            continue
+        }
+        set sign [expr {"a" in $pair ? 1 : ("b" in $pair ? -1 : 0)}]
+        set total [expr {$total + $sign * ($i - $centre)}]
+    }
+    return $total
+}
+
+# The loads are folded into two rows, the diode at the end of the upper one.
+# The lower row takes the count a side that leaves the cell narrowest, given
+# the half width that the other rows need, and of those the one whose
+# centroid error the flipped upper row cancels best. Returns that count and
+# the strip-to-strip span of each row.
+proc loadSplit {halfWidth} {
+    set loads   [size load fingers]
+    set pitch   [size load pitch]
+    set diode   [size diode fingers]
+    set best {}
+    for {set lower [expr {($loads + 1) / 2}]} {$lower < $loads} {incr lower} {
+        set upper [expr {$loads - $lower}]
+        set spanLower [expr {(2 * $lower + 2) * $pitch}]
+        set spanUpper [expr {(2 * $upper + 1.5) * $pitch + 0.9 +
+                             ($diode + 2.5) * [size diode pitch]}]
+        set half  [expr {max($halfWidth, max($spanLower, $spanUpper) / 2 + 2.0)}]
+        set error [expr {abs([skew $lower] - [skew $upper])}]
+        if {$best eq "" || $half < [lindex $best 0] - 1e-6 ||
+                ($half < [lindex $best 0] + 1e-6 && $error < [lindex $best 1])} {
+            set best [list $half $error $lower $spanLower $spanUpper]
+        }
+    }
+    return [lrange $best 2 end]
+}
+
 # ============================================================================
 # One cell
 # ============================================================================
@@ -284,41 +345,56 @@ proc drawCore {name} {
     set outpI   [expr {$s2I + 1.4}]
     set outnI   [expr {$s2I + 2.1}]
 
-    # rings, n-well and loads
+    # rings, n-well and the two load rows with an n-tap bar between them
     set ptapTop [expr {max($yInput + [size input w] / 2 + 1.5, $outnI + 1.3)}]
     set wellBot [expr {$ptapTop + 0.52}]
     set ntapBot [expr {$wellBot + 0.18}]
-    set cmi     [expr {$ntapBot + 1.28}]
-    set yLoad   [expr {$cmi + max([size load stub], [size diode stub])}]
-    set outpL   [expr {$yLoad + max(-0.4, 0.3 - [size load w] / 2)}]
-    set outnL   [expr {$outpL + 0.8}]
-    set cmoL    [expr {max($yLoad + max([size load w], [size diode w]) / 2 + 0.45,
-                           $outnL + 0.8)}]
+    set stub    [expr {max([size load stub], [size diode stub])}]
+    set wide    [expr {max([size load w], [size diode w])}]
+    set over    [expr {max(-0.4, 0.3 - [size load w] / 2)}]
+    set cmi1    [expr {$ntapBot + 1.28}]
+    set yLoad1  [expr {$cmi1 + $stub}]
+    set outpL1  [expr {$yLoad1 + $over}]
+    set outnL1  [expr {$outpL1 + 0.8}]
+    set tapBar  [expr {max($yLoad1 + $wide / 2 + 0.45, $outnL1 + 0.8) + 0.5}]
+    set vddBar  [expr {$tapBar + 0.4}]
+    set cmi2    [expr {$tapBar + 1.28}]
+    set yLoad2  [expr {$cmi2 + $stub}]
+    set outpL2  [expr {$yLoad2 + $over}]
+    set outnL2  [expr {$outpL2 + 0.8}]
+    set cmoL    [expr {max($yLoad2 + $wide / 2 + 0.45, $outnL2 + 0.8)}]
     set ntapTop [expr {$cmoL + 1.3}]
     set wellTop [expr {$ntapTop + 0.18}]
     set vssRail 0.4
     set vddRail [expr {$ntapTop - 0.4}]
     set vddTap  [expr {$ntapBot + 0.4}]
 
-    # fingers a side of the two tail rows and the loads
+    # fingers a side of the two tail rows and the two load rows
     set tails   [size tail fingers]
     set lower   [expr {($tails + 1) / 2}]
     set upper   [expr {$tails / 2}]
-    set loads   [size load fingers]
-
-    # loads across, the diode island right of them
-    set loadPitch [size load pitch]
-    set loadLeft  [expr {-($loads + 0.5) * $loadPitch}]
-    set diodeLeft [expr {-$loadLeft + 0.9 + [size diode pitch]}]
-    set island    [expr {3 * [size input pitch] + 0.93}]
+    set triodes [size triode fingers]
+    set island  [expr {3 * [size input pitch] + 0.93}]
 
     # Edges from the widest row, and no nearer than the right-hand m3
     # columns allow.
     set xRight [expr {max(($lower + 1) * [size tail pitch] + 1.55,
-                          $diodeLeft + 2.5 * [size diode pitch] + 2.0,
                           1.5 * $island + 1.5 * [size input pitch] + 1.6,
-                          3 * [size triode pitch] + 1.6,
+                          ($triodes + 1) * [size triode pitch] + 1.6,
                           16.6)}]
+    lassign [loadSplit $xRight] loadsLower spanLower spanUpper
+    set loadsUpper [expr {[size load fingers] - $loadsLower}]
+    set xRight [expr {max($xRight, max($spanLower, $spanUpper) / 2 + 2.0)}]
+
+    # The upper load row is centred with its diode island, so its loads sit
+    # left of the centre line by half the island. Both loads move alike.
+    set loadPitch  [size load pitch]
+    set loadLeft1  [expr {-($loadsLower + 0.5) * $loadPitch}]
+    set loadLeft2  [expr {-$spanUpper / 2 + 0.5 * $loadPitch}]
+    set diodeLeft  [expr {$loadLeft2 + (2 * $loadsUpper + 1) * $loadPitch + 0.9 +
+                          [size diode pitch]}]
+    puts "$name: loads $loadsLower and $loadsUpper fingers a side, width [expr {2 * $xRight}] um"
+
     set xLeft  [expr {-$xRight}]
     set xRing  [expr {$xRight - 0.4}]
     set xVdd   10.5
@@ -330,13 +406,18 @@ proc drawCore {name} {
 
     # ---- loads and CMFB diode
 
-    # ML1 (outn) and ML2 (outp) share the drain strips in turn, and the
-    # diode sits in its own island of the same well.
-    lassign [interdigitate $loads outn outp vdd cmi] strips gates
-    set loadTracks [dict create cmi $cmi cmo $cmoL outp $outpL outn $outnL]
-    row load $loadLeft $yLoad $strips $gates $loadTracks [dict create vdd $vddRail]
-    row diode $diodeLeft $yLoad {vdd vdd cmo cmo} {vdd cmo cmo} $loadTracks \
-        [dict create vdd $vddRail]
+    # ML1 (outn) and ML2 (outp) share the drain strips in turn over two rows.
+    # The upper row starts on outp, so that its centroid error cancels the
+    # lower's. The diode's fingers have their own island at the end of the
+    # upper row, with a dummy at each end.
+    lassign [interdigitate $loadsLower outn outp vdd cmi] strips gates
+    row load $loadLeft1 $yLoad1 $strips $gates \
+        [dict create cmi $cmi1 outp $outpL1 outn $outnL1] [dict create vdd $vddBar]
+    set upperTracks [dict create cmi $cmi2 cmo $cmoL outp $outpL2 outn $outnL2]
+    lassign [interdigitate $loadsUpper outp outn vdd cmi] strips gates
+    row load $loadLeft2 $yLoad2 $strips $gates $upperTracks [dict create vdd $vddRail]
+    lassign [diodeFingers [size diode fingers] cmo] strips gates
+    row diode $diodeLeft $yLoad2 $strips $gates $upperTracks [dict create vdd $vddRail]
 
     # ---- input pair
 
@@ -354,11 +435,19 @@ proc drawCore {name} {
 
     # ---- triode devices
 
-    # M3A, M4A, M4B, M3B in parallel between the sources, gates on the inputs.
-    set triodeStrips {s1 s1 s2 s1 s2 s1 s1}
-    set triodeGates  {s1 inp inn inn inp s1}
+    # M3A, M4A, M4B, M3B in parallel between the sources, gates on the
+    # inputs. With one finger for each input, M3A and M4A alone, mirrored
+    # about the centre line on a shared s2 strip.
+    if {$triodes == 2} {
+        set triodeStrips {s1 s1 s2 s1 s2 s1 s1}
+        set triodeGates  {s1 inp inn inn inp s1}
+    } else {
+        set triodeStrips {s1 s1 s2 s1 s1}
+        set triodeGates  {s1 inp inn s1}
+    }
     set triodeTracks [dict create s1 $s1T s2 $s2T inp $inp inn $inn]
-    row triode [expr {-2.5 * [size triode pitch]}] $yTriode $triodeStrips $triodeGates $triodeTracks
+    row triode [expr {-($triodes + 0.5) * [size triode pitch]}] $yTriode \
+        $triodeStrips $triodeGates $triodeTracks
 
     # ---- tail sinks
 
@@ -392,15 +481,16 @@ proc drawCore {name} {
     # ---- columns between rows
 
     foreach side {-1 1} {
-        column outn [expr {$side * 6.0}] $outnI $outnL
-        column outp [expr {$side * 1.6}] $outpI $outpL
+        column outn [expr {$side * 6.0}] $outnI $outnL1 $outnL2
+        column outp [expr {$side * 1.6}] $outpI $outpL1 $outpL2
+        column cmi  [expr {$side * 8.4}] $cmi1 $cmi2
         column s1   [expr {$side * 3.9}] [expr {$yTail2 + 0.5}] [expr {$yTail1 + 0.5}] $s1T $s1I
         column s2   [expr {$side * 3.1}] [expr {$yTail2 - 0.5}] [expr {$yTail1 - 0.5}] $s2T $s2I
     }
     column vdd   $xVdd  $vddTap $vddA $vddB
     column cmo   $xCmo  $cmoL $cmoQ
-    column outn  $xOutn $outnL $outnB
-    column outp  $xOutp $outpL $outpA
+    column outn  $xOutn $outnL1 $outnB
+    column outp  $xOutp $outpL1 $outpA
     column vcm   $xVcm  $vcmB $vcmA
     column vtail $xTail $vtail2 $vtail1
     via1 $xVdd $vddTap
@@ -418,8 +508,8 @@ proc drawCore {name} {
 
     set xPinL [expr {$xLeft + 0.2}]
     set xPinR [expr {$xRight - 0.2}]
-    foreach {net y x} [list inp $inp $xPinL inn $inn $xPinL cmi $cmi $xPinL \
-            vbias $vbias $xPinL outn $outnL $xPinR outp $outpL $xPinR \
+    foreach {net y x} [list inp $inp $xPinL inn $inn $xPinL cmi $cmi2 $xPinL \
+            vbias $vbias $xPinL outn $outnL2 $xPinR outp $outpL2 $xPinR \
             cmo $cmoL $xPinR vcm $vcmB $xPinR] {
         reach $net $y $x
     }
@@ -444,6 +534,7 @@ proc drawCore {name} {
     rect nwell [expr {$xLeft + 0.02}] $wellBot [expr {$xRight - 0.02}] $wellTop
     ring psd psc $xLeft 0 $xRight $ptapTop
     ring nsd nsc [expr {$xLeft + 0.2}] $ntapBot [expr {$xRight - 0.2}] $ntapTop
+    tap nsd nsc [expr {$xLeft + 1.0}] $tapBar [expr {$xRight - 1.0}] [expr {$tapBar + 0.8}]
 
     # The ring alone leaves the middle of the tail rows more than 15 um from
     # a p-tap, which Magic's LU.2 refuses, so a bar joins its sides above
@@ -456,11 +547,11 @@ proc drawCore {name} {
 
     pin inp   m2 $xPinL $inp
     pin inn   m2 $xPinL $inn
-    pin cmi   m2 $xPinL $cmi
+    pin cmi   m2 $xPinL $cmi2
     pin vbias m2 $xPinL $vbias
     pin vtail m3 $xTail [expr {($vtail1 + $vtail2) / 2}]
-    pin outn  m2 $xPinR $outnL
-    pin outp  m2 $xPinR $outpL
+    pin outn  m2 $xPinR $outnL2
+    pin outp  m2 $xPinR $outpL2
     pin cmo   m2 $xPinR $cmoL
     pin vcm   m2 $xPinR $vcmB
     pin vdd   m1 0 $vddRail
