@@ -345,7 +345,9 @@ proc drawCore {name} {
     set outpI   [expr {$s2I + 1.4}]
     set outnI   [expr {$s2I + 2.1}]
 
-    # rings, n-well and the two load rows with an n-tap bar between them
+    # Rings, n-well and the two load rows with an n-tap bar between them.
+    # The output tracks swap places in the upper row, so that outp and outn
+    # each have one track beside the cmi gate track.
     set ptapTop [expr {max($yInput + [size input w] / 2 + 1.5, $outnI + 1.3)}]
     set wellBot [expr {$ptapTop + 0.52}]
     set ntapBot [expr {$wellBot + 0.18}]
@@ -360,9 +362,9 @@ proc drawCore {name} {
     set vddBar  [expr {$tapBar + 0.4}]
     set cmi2    [expr {$tapBar + 1.28}]
     set yLoad2  [expr {$cmi2 + $stub}]
-    set outpL2  [expr {$yLoad2 + $over}]
-    set outnL2  [expr {$outpL2 + 0.8}]
-    set cmoL    [expr {max($yLoad2 + $wide / 2 + 0.45, $outnL2 + 0.8)}]
+    set outnL2  [expr {$yLoad2 + $over}]
+    set outpL2  [expr {$outnL2 + 0.8}]
+    set cmoL    [expr {max($yLoad2 + $wide / 2 + 0.45, $outpL2 + 0.8)}]
     set ntapTop [expr {$cmoL + 1.3}]
     set wellTop [expr {$ntapTop + 0.18}]
     set vssRail 0.4
