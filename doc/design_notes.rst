@@ -364,8 +364,9 @@ each cell is written to its own GDS in build/layout/. The three cells share
 one floorplan, with the rows stacked from a vss rail at the bottom to a vdd
 rail at the top. Each row is a string of abutted single-finger kit devices.
 Horizontal metal-2 tracks run over the channels or between rows, and
-metal-3 columns join the rows. The tails take most of the area, the price
-of L = 4 against their flicker noise.
+metal-3 columns join the rows. The tails and the loads take most of the
+area, the price of L = 4 against the tails' flicker noise and of L = 1.5
+against the loads' output conductance (section 2.17).
 
 The size table is repeated below as fingers a side by finger width over
 length, in um. It equals the schematics.
@@ -378,40 +379,40 @@ length, in um. It equals the schematics.
      - kgf_core_t1
      - kgf_core_t3
    * - Loads ML1, ML2 (pfet_01v8_lvt)
-     - 9 x 1.5/1
-     - 12 x 1.49/1
-     - 3 x 1.76/1
-   * - CMFB diode M7 (pfet_01v8_lvt)
-     - 1.3/1
-     - 1.72/1
-     - 0.51/1
+     - 27 x 1.5/1.5
+     - 36 x 1.47/1.5
+     - 11 x 1.52/1.5
+   * - CMFB diode M7 (pfet_01v8_lvt), fingers
+     - 3 x 1.5/1.5
+     - 4 x 1.47/1.5
+     - 1 x 1.86/1.5
    * - Input pair (nfet_01v8_lvt)
      - 2 x 3.5/1
-     - 2 x 4.62/1
-     - 2 x 1.37/1
-   * - Triode devices (nfet_01v8_lvt)
+     - 2 x 4.57/1
+     - 2 x 1.45/1
+   * - Triode devices (nfet_01v8_lvt), fingers per input
      - 2 x 1.96/4
-     - 2 x 2.59/4
-     - 2 x 0.77/4
+     - 2 x 2.56/4
+     - 1 x 1.48/4
    * - Tails MT1, MT2 (nfet_01v8)
      - 9 x 16/4
-     - 12 x 15.85/4
-     - 4 x 14.1/4
+     - 12 x 15.68/4
+     - 4 x 14.94/4
    * - CMFB pairs M1 to M4 (nfet_01v8_lvt)
      - 1/2
-     - 1.32/2
+     - 1.31/2
      - 0.42/2
    * - CMFB tails M5, M6 (nfet_01v8)
      - 4/2
-     - 5.28/2
-     - 1.57/2
+     - 5.22/2
+     - 1.66/2
 
-Every count, width and length is read from the table. The load and tail
-counts may be odd or even, and any length is taken. The script stops with
+Every count, width and length is read from the table. The script stops with
 an error, and ``make layout`` then fails on the missing GDS, when an entry
-asks for fingers that the arrangement cannot draw (the input pair and the
-triode devices are drawn with two fingers a side, the CMFB devices with
-one). The floorplan is the following.
+asks for fingers that the arrangement cannot draw: the loads and tails need
+at least two a side, the input pair exactly two, the triode devices one or
+two per input and the CMFB pairs and tails one. The floorplan is the
+following.
 
 .. list-table::
    :header-rows: 1
@@ -419,19 +420,29 @@ one). The floorplan is the following.
    * - Row
      - Arrangement
    * - Loads
-     - one n-well inside an n-tap ring. ML1 and ML2 share the drain strips
-       in turn, with dummies at both ends. An odd count a side ends on
-       drains, which alternate outn and outp, and an even count ends on vdd
-       sources, with the drains in A B B A order. The CMFB diode has its
-       own island of the well with a dummy at each end.
+     - two rows in one n-well inside an n-tap ring, with an n-tap bar
+       between them that carries the lower row's vdd. In each row ML1 and
+       ML2 share the drain strips in turn, with dummies at both ends. An odd
+       count a side ends on drains, which alternate outn and outp, and an
+       even count ends on vdd sources, with the drains in A B B A order. The
+       lower row starts on outn and the upper on outp, so that their
+       centroid errors cancel.
+   * - CMFB diode
+     - its fingers in their own island at the right-hand end of the upper
+       load row, alternating vdd and cmo, with a dummy at each end. The
+       upper row is centred on the cell with its island, so its loads lie
+       left of the centre line by half the island.
    * - Input pair
      - M1A, M2A, M2B, M1B as four islands in common-centroid order, each
        with a dummy at both ends, inside a p-tap ring around the nfet rows.
        The four tracks run over the channel when it is at least 2.7 um wide
        and step up over its top edge when it is not (kgf_core_t3).
    * - Triode devices
-     - M3A, M4A, M4B, M3B in one diffusion (s1 A s2 B s1 B s2 A s1),
-       dummies at the ends, gates on the input pair's inp and inn tracks
+     - with two fingers per input (kgf_core, kgf_core_t1), M3A, M4A, M4B,
+       M3B in one diffusion (s1 A s2 B s1 B s2 A s1). With one
+       (kgf_core_t3), M3A and M4A on a shared s2 strip at the centre line
+       (s1 A s2 B s1), mirror images of each other. Dummies are placed at
+       the ends, and the gates go to the input pair's inp and inn tracks.
    * - Tails
      - two rows, (N + 1)/2 fingers a side below and N/2 above (integer
        division), each drawn by the loads' rule with s1 and s2. The upper
@@ -441,23 +452,55 @@ one). The floorplan is the following.
      - a cross-coupled quad (the outp and outn devices on one diagonal, the
        two vcm devices on the other), M5 and M6 sharing one source strip
 
+A single load row would have made kgf_core about 114 um wide against the
+55 um of its tail rows, so the loads are folded into two rows. The script
+splits the fingers a side between the rows so that the cell is narrowest,
+and among splits of equal width it takes the one whose centroid errors
+cancel best. The splits and the load centroids are listed below. The
+offset is that of the two loads' common centroid from the centre line, which
+both loads share and which therefore costs no matching.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Lower row, a side
+     - Upper row, a side
+     - ML1 against ML2 (um)
+     - Common centroid (um)
+   * - kgf_core
+     - 15
+     - 12
+     - 0.07
+     - 2.19 left
+   * - kgf_core_t1
+     - 20
+     - 16
+     - 0
+     - 2.59 left
+   * - kgf_core_t3
+     - 7
+     - 4
+     - 0.16
+     - 1.14 left
+
 The tail centroids of kgf_core lie 0.24 um either side of the centre line
-and level in y. Those of kgf_core_t1 and kgf_core_t3 lie on it. The load
-centroids lie 0.07, 0 and 0.22 um either side of it in kgf_core,
-kgf_core_t1 and kgf_core_t3.
+and level in y. Those of kgf_core_t1 and kgf_core_t3 lie on it.
 
-Every row but the diode island is mirrored about the centre line, and s1,
+Every row but the upper load row is mirrored about the centre line, and s1,
 s2, outp and outn each rise on a pair of metal-3 columns at 3.9, 3.1, 1.6
-and 6.0 um either side of it. The right-hand columns run vdd, outn, cmo and
-outp at 10.5, 12.6, 14.1 and 15.6 um, so cmo sits between the two outputs
-and no cell is narrower than 33.2 um. Otherwise the width is set by the
-widest of the lower tail row, the loads with the diode, and the input
-islands. Dummies share diffusion with their neighbours, so each has its
-gate, source and drain on that neighbour's net and LVS drops it as a
-shorted device.
+and 6.0 um either side of it. The outp and outn columns join the tracks of
+both load rows, and a pair of cmi columns at 8.4 um joins the two rows'
+gate tracks. The right-hand columns run vdd, outn, cmo and outp at 10.5,
+12.6, 14.1 and 15.6 um, so cmo sits between the two outputs and no cell is
+narrower than 33.2 um. Otherwise the width is set by the wider of the lower
+tail row and the two load rows. Dummies share diffusion with their
+neighbours, so each has its gate, source and drain on that neighbour's net
+and LVS drops it as a shorted device.
 
-The cells measure as follows (area as signoff reports it, wiring as the
-extracted capacitance that signoff sums).
+The cells measure as follows after ``make layout`` and ``signoff run
+signoff/core.toml`` (area as signoff reports it, wiring as the extracted
+capacitance that signoff sums, layout extracted).
 
 .. list-table::
    :header-rows: 1
@@ -468,27 +511,30 @@ extracted capacitance that signoff sums).
      - Area (um2)
      - Wiring (fF)
    * - kgf_core
-     - 54.83
-     - 64.04
-     - 3511
-     - 304.2
+     - 61.53
+     - 68.09
+     - 4190
+     - 402.0
    * - kgf_core_t1
-     - 63.41
-     - 66.35
-     - 4207
-     - 348.6
+     - 79.43
+     - 69.71
+     - 5537
+     - 481.9
    * - kgf_core_t3
      - 33.45
-     - 56.85
-     - 1902
-     - 183.0
+     - 63.75
+     - 2132
+     - 226.6
 
 The pins are placed as below, in um from each cell's lower-left corner. The
 inputs, cmi and vbias lie on the left edge (x = 0.33) and vtail on a
 metal-3 column beside it (x = 0.53). The outputs, cmo and vcm lie 0.33 um
 inside the right edge, and vdd and vss are the full-width metal-1 rails at
 the top and bottom, so cores placed in a row join their nodes by straight
-tracks.
+tracks. cmi and the outputs sit on the upper load row's tracks. In that row
+outn takes the lower track over the channel and outp the upper, the
+reverse of the lower row, so each output has one track beside a cmi gate
+track.
 
 .. list-table::
    :header-rows: 1
@@ -501,42 +547,68 @@ tracks.
    * - inp, inn
      - metal 2
      - 51.81, 52.41
-     - 52.78, 53.38
-     - 45.66, 46.26
+     - 52.39, 52.99
+     - 48.05, 48.65
    * - cmi
      - metal 2
-     - 60.29
-     - 62.38
-     - 52.84
+     - 64.34
+     - 65.97
+     - 59.64
    * - vbias
      - metal 2
      - 8.10
-     - 9.06
+     - 9.02
      - 6.45
    * - vtail
      - metal 3
      - 36.40
-     - 36.81
-     - 32.39
-   * - outp, outn, cmo
+     - 36.54
+     - 33.65
+   * - outn, outp, cmo
      - metal 2
-     - 60.96, 61.76, 62.56
-     - 63.16, 63.96, 64.87
-     - 53.64, 54.44, 55.37
+     - 65.01, 65.81, 66.61
+     - 66.63, 67.43, 68.23
+     - 60.49, 61.29, 62.27
    * - vcm
      - metal 2
      - 1.62
      - 1.62
      - 1.62
 
-``signoff run signoff/core.toml`` passes DRC (KLayout and Magic's full
-rules) and LVS on all three cells (19 devices and 11 ports each, 26 devices
-and 15 nets a side in netgen), and core_hd3 on kgf_core reads -58.4, -47.3
-and -66.4 dBc at tt, ss_cold and ff_hot. The planted layout fault
+``signoff run signoff/core.toml`` signs SIGNOFF PASS. It passes DRC
+(KLayout and Magic's full rules) and LVS on all three cells, and the table
+below gives the LVS counts. Netgen merges parallel devices (the input
+pair's units and, in kgf_core and kgf_core_t1, the triode fingers), so it
+compares 15 devices and 11 ports a side in every cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Schematic devices
+     - Netgen devices and ports, a side
+     - Netgen nets, a side
+   * - kgf_core
+     - 19
+     - 26
+     - 15
+   * - kgf_core_t1
+     - 19
+     - 26
+     - 15
+   * - kgf_core_t3
+     - 17
+     - 26
+     - 15
+
+core_hd3 on the extracted kgf_core reads -58.6, -47.8 and -66.4 dBc at tt,
+ss_cold and ff_hot (limit -40 dBc). The planted layout fault
 (tests/faults/triode_gate_layout.patch) draws the gates of kgf_core's M3 to
 inn and leaves the terminations alone. LVS of kgf_core refuses it (7 lvt
-nfets against 8). The extracted wiring on the signal nets is the following,
-in fF.
+nfets against 8, parallel ones counted as one, and port inp one gate
+short). The extracted wiring on the signal nets is the following, in fF
+(``signoff extract signoff/core.toml CELL``, summed over every capacitor on
+the net, layout extracted).
 
 .. list-table::
    :header-rows: 1
@@ -546,25 +618,34 @@ in fF.
      - kgf_core_t1
      - kgf_core_t3
    * - outp, outn
-     - 27.6, 27.9
-     - 29.7, 29.7
-     - 19.1, 20.8
+     - 46.9, 45.4
+     - 54.5, 53.4
+     - 28.8, 29.1
    * - inp, inn
-     - 11.4, 11.3
-     - 12.5, 12.5
-     - 8.9, 8.7
+     - 11.8, 11.8
+     - 13.6, 13.7
+     - 7.5, 7.1
    * - cmo, cmi
-     - 18.0, 17.8
-     - 19.4, 22.4
-     - 15.1, 7.2
+     - 22.4, 66.1
+     - 24.3, 86.8
+     - 16.6, 28.6
    * - s1, s2
-     - 61.3, 56.5
-     - 64.8, 59.8
-     - 34.3, 30.1
+     - 60.9, 56.1
+     - 64.5, 59.5
+     - 33.2, 29.4
 
 s1 carries 4 to 5 fF more than s2 in every cell, from the triode row's
-extra s1 strip. Three sizes of the table broke the first drawing of the
-terminations, and the script was changed for each:
+extra s1 strip. With outp on the lower track of both load rows, as first
+drawn, outp carried 4.1 fF more than outn in kgf_core (48.4 against
+44.3 fF), 7.2 fF of it to cmi against 7.1 fF for outn. Swapping the tracks
+in the upper row left 1.5 fF. cmi rose from about
+18 fF to 66 fF in kgf_core with the second load row, its tracks and the
+cmi columns. With the filter simulating all three extracted cells,
+``signoff sim signoff/filter.toml function --corner tt`` trimmed to code 6
+(982.5 kHz) and read 0.06 dB at 100 kHz and 42.6 dB of attenuation at
+4 MHz (layout extracted, before the output tracks were swapped, on the
+ladder parameters fitted to the one-row drawing). Three sizes of the table broke the first
+drawing of the terminations, and the script was changed for each:
 
 * kgf_core_t1's upper tail row lay more than 15 um from every p-tap
   contact (Magic's LU.2), because its wider input pair moves the ring's top
@@ -573,21 +654,24 @@ terminations, and the script was changed for each:
 * kgf_core_t3's 1.57 um CMFB tails put their vbias gate track 0.06 um from
   the tail1 track (m2.2). The vbias track now stays at least 0.6 um above
   tail1.
-* A CMFB diode wider than the loads (kgf_core_t1, 1.72 against 1.49 um)
+* A CMFB diode wider than the loads (kgf_core_t3, 1.86 against 1.52 um)
   has its gate contact lower than theirs. A trial with 1.1 um loads put it
-  on the n-tap ring, so the load row now sits on the lower of the two gate
-  contacts.
+  on the n-tap ring, so each load row now sits on the lower of the two
+  gate contacts.
 
-The script was also run on three trial tables, with the netlists edited to
-match. They held loads of 1 to 14 fingers a side at L = 1, 1.5 and 2, the
-diode at L = 1.5 and 2, tails of 2 to 13 fingers a side, and every width of
-one table about 1% narrower. All passed DRC and LVS.
+The first two-row drawing split kgf_core_t3's loads 6 and 5 a side, the
+narrowest pair of rows, which left 0.49 um between the ML1 and ML2
+centroids (an even count of 2 modulo 4 in one row does not cancel an odd
+count in the other). Since kgf_core_t3's width is set by the right-hand
+columns, the split is now chosen for the cell's width, and 7 and 4 (0.16 um)
+is drawn at the same width.
 
 .. image:: figures/kgf_core_layout.png
 
-The plot shows kgf_core, kgf_core_t1 and kgf_core_t3 from left to right,
-each with the loads' n-well at the top, the input pair and triode rows
-below it, the two tail rows in the middle and the CMFB at the bottom.
+The plot (``make layout-plot``, drawn layout) shows kgf_core, kgf_core_t1
+and kgf_core_t3 from left to right, each with the loads' n-well and its two
+rows at the top, the input pair and triode rows below it, the two tail rows
+in the middle and the CMFB at the bottom.
 
 2.11 The extracted core in the filter
 -------------------------------------
@@ -790,15 +874,44 @@ the sources, M3 (gate inp) from s1 to a new node mid and M4 (gate inn) from
 mid to s2. It patches the three transconductor schematics
 (xschem/kgf_transconductor.sch, kgf_transconductor_t1.sch and
 kgf_transconductor_t3.sch) and the triode row of layout/kgf_core.tcl, which
-draws that row for all three cells (the strips become s1 s1 mid s2 mid s1
-s1, with mid on the spare track below s2). Every patched cell therefore
-still passes LVS, and the extraction that the filter benches need does not
-stop. On a patched copy (``make netlist layout``, then ``signoff run
-signoff/core.toml --only lvs,drc``), LVS matched kgf_core, kgf_core_t1 and
-kgf_core_t3 (19 devices and 11 ports each, 26 devices and 16 nets a side in
-netgen, mid being the extra net), and DRC passed. core_hd3 read -30.7,
--27.4 and -33.1 dBc at tt, ss_cold and ff_hot. The series devices also
-lower G, so the trim search stops at code 15.
+draws that row for all three cells. With two fingers per input (kgf_core,
+kgf_core_t1) the strips become s1 s1 mid s2 mid s1 s1, and with one
+(kgf_core_t3, M3A and M4A) s1 s1 mid s2 s2, with mid on the spare track
+below s2. Every patched cell therefore still passes LVS, and the extraction
+that the filter benches need does not stop.
+
+The patch was applied to a detached copy of the branch, rebuilt with ``make
+netlist layout`` and checked with ``signoff run signoff/core.toml --only
+lvs,drc`` (layout extracted against the patched schematic). DRC passed on
+all three cells, and LVS matched them with the counts below, mid being the
+extra net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Schematic devices
+     - Netgen devices and ports, a side
+     - Netgen nets, a side
+   * - kgf_core
+     - 19
+     - 26
+     - 16
+   * - kgf_core_t1
+     - 19
+     - 26
+     - 16
+   * - kgf_core_t3
+     - 17
+     - 26
+     - 16
+
+On the same copy, ``signoff sim signoff/core.toml core`` (extracted
+kgf_core) read core_hd3 at -30.7, -27.5 and -33.1 dBc at tt, ss_cold and
+ff_hot, with G at 18.6, 23.2 and 16.1 uS, so the core row fails by value at
+every corner. The series devices lower G, so the trim search stops at code
+15. The filter figures below were taken on the one-row drawing and have not
+been rerun on the final sizes.
 
 On the same patched copy, ``signoff sim signoff/filter.toml hd3`` read
 -46.0, -27.1 and -42.3 dBc at tt, ss_cold and ff_hot, all at code 15
