@@ -251,10 +251,29 @@ proc diodeFingers {fingers drain} {
     return [list $strips $gates]
 }
 
+# Summed finger offset of the first device less the second's, in pitches,
+# for a row drawn by interdigitate
+proc skew {fingers} {
+    lassign [interdigitate $fingers a b s g] strips gates
+    set centre [expr {([llength $gates] - 1) / 2.0}]
+    set total 0.0
+    for {set i 0} {$i < [llength $gates]} {incr i} {
+        set pair [lrange $strips $i [expr {$i + 1}]]
+        if {"s" ni $pair} {
+            continue
+        }
+        set sign [expr {"a" in $pair ? 1 : ("b" in $pair ? -1 : 0)}]
+        set total [expr {$total + $sign * ($i - $centre)}]
+    }
+    return $total
+}
+
 # The loads are folded into two rows, the diode at the end of the upper one.
-# The lower row takes the count a side that leaves the wider of the two rows
-# narrowest. Returns that count and the strip-to-strip span of each row.
-proc loadSplit {} {
+# The lower row takes the count a side that leaves the cell narrowest, given
+# the half width that the other rows need, and of those the one whose
+# centroid error the flipped upper row cancels best. Returns that count and
+# the strip-to-strip span of each row.
+proc loadSplit {halfWidth} {
     set loads   [size load fingers]
     set pitch   [size load pitch]
     set diode   [size diode fingers]
@@ -264,12 +283,14 @@ proc loadSplit {} {
         set spanLower [expr {(2 * $lower + 2) * $pitch}]
         set spanUpper [expr {(2 * $upper + 1.5) * $pitch + 0.9 +
                              ($diode + 2.5) * [size diode pitch]}]
-        set wider [expr {max($spanLower, $spanUpper)}]
-        if {$best eq "" || $wider < [lindex $best 0]} {
-            set best [list $wider $lower $spanLower $spanUpper]
+        set half  [expr {max($halfWidth, max($spanLower, $spanUpper) / 2 + 2.0)}]
+        set error [expr {abs([skew $lower] - [skew $upper])}]
+        if {$best eq "" || $half < [lindex $best 0] - 1e-6 ||
+                ($half < [lindex $best 0] + 1e-6 && $error < [lindex $best 1])} {
+            set best [list $half $error $lower $spanLower $spanUpper]
         }
     }
-    return [lrange $best 1 end]
+    return [lrange $best 2 end]
 }
 
 # ============================================================================
@@ -324,7 +345,9 @@ proc drawCore {name} {
     set outpI   [expr {$s2I + 1.4}]
     set outnI   [expr {$s2I + 2.1}]
 
-    # rings, n-well and the two load rows with an n-tap bar between them
+    # Rings, n-well and the two load rows with an n-tap bar between them.
+    # The output tracks swap places in the upper row, so that outp and outn
+    # each have one track beside the cmi gate track.
     set ptapTop [expr {max($yInput + [size input w] / 2 + 1.5, $outnI + 1.3)}]
     set wellBot [expr {$ptapTop + 0.52}]
     set ntapBot [expr {$wellBot + 0.18}]
@@ -339,9 +362,9 @@ proc drawCore {name} {
     set vddBar  [expr {$tapBar + 0.4}]
     set cmi2    [expr {$tapBar + 1.28}]
     set yLoad2  [expr {$cmi2 + $stub}]
-    set outpL2  [expr {$yLoad2 + $over}]
-    set outnL2  [expr {$outpL2 + 0.8}]
-    set cmoL    [expr {max($yLoad2 + $wide / 2 + 0.45, $outnL2 + 0.8)}]
+    set outnL2  [expr {$yLoad2 + $over}]
+    set outpL2  [expr {$outnL2 + 0.8}]
+    set cmoL    [expr {max($yLoad2 + $wide / 2 + 0.45, $outpL2 + 0.8)}]
     set ntapTop [expr {$cmoL + 1.3}]
     set wellTop [expr {$ntapTop + 0.18}]
     set vssRail 0.4
@@ -352,9 +375,18 @@ proc drawCore {name} {
     set tails   [size tail fingers]
     set lower   [expr {($tails + 1) / 2}]
     set upper   [expr {$tails / 2}]
-    lassign [loadSplit] loadsLower spanLower spanUpper
-    set loadsUpper [expr {[size load fingers] - $loadsLower}]
     set triodes [size triode fingers]
+    set island  [expr {3 * [size input pitch] + 0.93}]
+
+    # Edges from the widest row, and no nearer than the right-hand m3
+    # columns allow.
+    set xRight [expr {max(($lower + 1) * [size tail pitch] + 1.55,
+                          1.5 * $island + 1.5 * [size input pitch] + 1.6,
+                          ($triodes + 1) * [size triode pitch] + 1.6,
+                          16.6)}]
+    lassign [loadSplit $xRight] loadsLower spanLower spanUpper
+    set loadsUpper [expr {[size load fingers] - $loadsLower}]
+    set xRight [expr {max($xRight, max($spanLower, $spanUpper) / 2 + 2.0)}]
 
     # The upper load row is centred with its diode island, so its loads sit
     # left of the centre line by half the island. Both loads move alike.
@@ -363,15 +395,8 @@ proc drawCore {name} {
     set loadLeft2  [expr {-$spanUpper / 2 + 0.5 * $loadPitch}]
     set diodeLeft  [expr {$loadLeft2 + (2 * $loadsUpper + 1) * $loadPitch + 0.9 +
                           [size diode pitch]}]
-    set island     [expr {3 * [size input pitch] + 0.93}]
+    puts "$name: loads $loadsLower and $loadsUpper fingers a side, width [expr {2 * $xRight}] um"
 
-    # Edges from the widest row, and no nearer than the right-hand m3
-    # columns allow.
-    set xRight [expr {max(($lower + 1) * [size tail pitch] + 1.55,
-                          max($spanLower, $spanUpper) / 2 + 2.0,
-                          1.5 * $island + 1.5 * [size input pitch] + 1.6,
-                          ($triodes + 1) * [size triode pitch] + 1.6,
-                          16.6)}]
     set xLeft  [expr {-$xRight}]
     set xRing  [expr {$xRight - 0.4}]
     set xVdd   10.5
