@@ -1344,8 +1344,9 @@ and with 9 x 1.5/1 lvt loads go/G rose to 5.6% at ff_hot_rchigh against
 loads at a Vsd of 0.72 V with a Vsdsat of 0.36 V, and the loads carry 78% of
 go. The loads are now 27 fingers of 1.5/1.5, sized at ff_hot_rchigh's
 current and 1.62 V, and the CMFB diode is 3 fingers of the same 1.5/1.5, a
-width ratio of 9. The terminations follow by finger count (t1: 36 x 1.485
-and a 4 x 1.485 diode, t3: 11 x 1.436 and one 1.755 finger), at L = 1.5.
+width ratio of 9. The terminations follow by finger count, at L = 1.5
+(t1: 36 loads and a 4-finger diode, t3: 11 loads and a 1-finger diode; the
+final widths are in section 2.18).
 
 The step ``loads`` of ``make blocks`` (``python3 benches/core/core_blocks.py
 loads``) takes the corners from the lock and each corner's code from the
@@ -1501,10 +1502,10 @@ reads 0.65, 0.30, 1.80, 5.46 and 2.78 dB at tt, ss_cold, ff_hot,
 ss_cold_rclow and ff_hot_rchigh, against 2.09, 0.51, 0.96, 5.77 and 6.94 dB
 with the old loads.
 
-Every figure of this section is from the schematics. The drawn core
-(layout/kgf_core.tcl) still has the 1.5/1 loads and the 1.3/1 diode, so it
-must be redrawn with these devices before the extracted rows and core LVS
-can pass again.
+Every figure of this section is from the schematics, with the terminations
+at their first widths (1.32 and 0.39 of the core's). The drawn cores at
+their final widths and the filter on their extracted netlists follow in
+section 2.18.
 
 3. Design failures
 ==================

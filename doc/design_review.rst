@@ -348,3 +348,111 @@ one.
      - Bounded at 20 mV, 5% of the 400 mV differential peak, stretch.
      - Row output_offset at every corner over 20 samples, listed in
        signoff/pending while missed.
+
+5. Fourth round
+===============
+
+The kinkless core was read again with the terminations' static curves and
+the lossy node equations at every corner, and the plan for every row at
+every corner was reviewed. The table gives each finding of that round, the
+fix taken and the test or run that covers it. Rows 4.2, 4.5 and 4.6 belong
+to the second part of that work (the triode ratio for all corners, the
+supply path and the tail line), which follows this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 32 26 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 4.1
+     - critical
+     - Terminations as identical cores at 0.185 and 1.71 of the signal
+       current follow the core's G-I law, so the 100 kHz gain read -1.33 dB
+       at ff_hot_rchigh, and t3 at half the overdrive had a static HD3 at
+       200 mV peak of -25.9 dBc at ss_cold_rclow.
+     - kgf_core_t1 and kgf_core_t3 are the core scaled by geometry on the
+       signal tail line. The DAC drives vtail and vbias only. Their G is
+       measured on their own extracted netlists and their widths set to
+       the fit within 0.5% (design notes, section 2.18).
+     - ``make fit`` (Gt1/G and Gt3/G at the five corners and the crossings,
+       agreement with the fit). Rows startup and gain_corners at the five
+       corners in ``signoff run signoff/filter.toml``; ``make crossings``.
+   * - 4.2
+     - major
+     - The triode ratio was chosen at tt, and the cold corners want a lower
+       one.
+     - Left to the second part of the work.
+     - Not yet covered. HD3 at 400 mVpp at the five corners is recorded in
+       design notes section 2.18.
+   * - 4.3
+     - major
+     - CI's three corners missed the start-up and HD3 faults that the
+       crossings found.
+     - The lock adds ss_cold_rclow and ff_hot_rchigh, and every bench and
+       script reads its corners from the lock.
+     - Every locked row at the five corners in ``signoff run
+       signoff/filter.toml``.
+   * - 4.4
+     - major
+     - Multi-finger pfet_01v8_lvt devices can pick a wrong or broken model
+       bin.
+     - Every multi-finger device of the three cells is simulated alone
+       against nf = 1 and against its single fingers at the five corners.
+     - ``make blocks`` (step fingers), design notes sections 2.17.1 and
+       3.30.
+   * - 4.5
+     - minor
+     - Supply rejection falls at high temperature and low supply.
+     - Left to the second part of the work. psrr_corners runs at the five
+       corners.
+     - psrr_corners (stretch) at the five corners; crossings.
+   * - 4.6
+     - minor
+     - The shared tail line carries every source node's 2f ripple.
+     - Left to the second part of the work.
+     - Not yet covered. model_track stands in signoff/pending with its
+       figures.
+   * - 4.7
+     - critical
+     - go/G rose to 5.7% at ff_hot_rchigh against 3.7 to 3.9% elsewhere,
+       which alone moves the DC gain by about -0.6 dB there.
+     - Loads of 27 x 1.5/1.5 lvt sized at ff_hot_rchigh's current and
+       1.62 V, go/G spread 0.8%. The CMFB margin is paid back with grounded
+       MIM, and the fit centres the gain on the five corners.
+     - ``make blocks`` (step loads), ``make fit`` (go/G and the predicted
+       gain at every corner), rows startup, gain_corners and cmfb_pm at the
+       five corners.
+   * - 4.8
+     - major
+     - hd3_corners at -50 dBc is out of reach of the plan's levers.
+     - Left to the second part of the work (hd3_corners at -46 dBc).
+     - Not yet covered.
+   * - 4.9
+     - major
+     - One script draws the three cells, so a wiring patch of the script
+       alone breaks LVS of the terminations.
+     - The series-wiring patch changes the schematics and the layout of
+       all three cells alike.
+     - One recorded core LVS pass of each patched cell (design notes,
+       section 2.13). Both series-wiring entries of signoff/filter.toml
+       fail by value.
+   * - 4.10
+     - minor
+     - t3's input pair and triode devices cannot be finger-count copies and
+       leave the core's width bins, which spreads Gt3/G.
+     - The input pair keeps two units a side in A B B A at 1.45 um. The
+       triode devices are one finger per input, because two 0.77 um
+       fingers spread Gt3/G by 5.3% (design notes, section 3.27).
+     - Gt3/G at the five corners and the crossings, 1.6% spread
+       (``make fit``); output_cm at the five corners.
+   * - 4.11
+     - minor
+     - The crossings declared the two new CI corners again, and output_cm
+       and output_offset listed three corners.
+     - The crossings drop them, and both rows list the five corners.
+     - ``make crossings`` (design notes, section 2.18); output_cm and
+       output_offset in ``signoff run signoff/filter.toml``.
