@@ -1507,6 +1507,136 @@ at their first widths (1.32 and 0.39 of the core's). The drawn cores at
 their final widths and the filter on their extracted netlists follow in
 section 2.18.
 
+2.18 Scaled terminations and five corners
+-----------------------------------------
+
+The terminations t1 and t3 are the cells kgf_core_t1 and kgf_core_t3, every
+device of the core scaled at its length, on the signal tail line vtail and
+the CMFB line vbias. The DAC drives those two lines only. Each termination
+therefore runs at the core's current density and overdrive, and its G ratio
+is set by geometry. The drawn sizes are below (fingers a side x finger
+width / length in um, layout/kgf_core.tcl and the schematics).
+
+.. code-block:: text
+
+   group               kgf_core     kgf_core_t1   kgf_core_t3
+   loads               27 x 1.5/1.5 36 x 1.47/1.5 11 x 1.52/1.5
+   CMFB diode          3 x 1.5/1.5  4 x 1.47/1.5  1 x 1.86/1.5
+   input pair (ABBA)   2 x 3.5/1    2 x 4.57/1    2 x 1.45/1
+   triode, per input   2 x 1.96/4   2 x 2.56/4    1 x 1.48/4
+   tails               9 x 16/4     12 x 15.68/4  4 x 14.94/4
+   CMFB pairs          1/2          1.31/2        0.42/2
+   CMFB tails          4/2          5.22/2        1.66/2
+
+t1 is 1.306 of the core's widths. t3 is 0.415 of them with its triode
+finger 9% narrower, because its narrow input units would otherwise put its
+flat-Gm ratio above the core's (sections 3.27 and 3.28). The pairs of t3's
+CMFB keep the 0.42 um minimum.
+
+The ladder fit (``make fit``) runs the core bench on the three extracted
+cells at tt and code 6, fits the lossy ladder with each node's own losses
+(node 1 three cores' go and t1's, node 3 one core's and t3's), and pulls
+the two terminations towards the drawn cells. It then runs the core bench
+at every corner and crossing at the code of the trim bench there, predicts
+the 100 kHz gain of the fitted ladder with each corner's figures, and
+shifts the fit's passband gain so that the five corners' predicted gains
+are centred (+0.186 dB at tt). The drawn cells agree with the fitted
+Gt1/G = 1.3050 and Gt3/G = 0.3945 within 0.16% and 0.05%. The table below
+is the fit's own (extracted cells, spice/kgf_ladder_params.spice). HD3 is
+the static curve's at 200 mV peak.
+
+.. code-block:: text
+
+   corner          code  G uS   Gt1/G   Gt3/G   go/G %  HD3 sig  HD3 t3  gain dB
+   tt                 6  51.72  1.3072  0.3947    3.65    -58.5   -58.6    0.087
+   ss_cold           14  62.29  1.3146  0.3963    3.64    -47.2   -46.7    0.052
+   ff_hot             1  44.75  1.3004  0.3938    3.64    -66.4   -63.0    0.125
+   ss_cold_rclow      1  47.64  1.3124  0.3989    3.51    -43.9   -43.2    0.088
+   ff_hot_rchigh     15  56.12  1.3008  0.3936    4.42    -73.4   -65.6   -0.127
+   ss_cold_hv        13  63.36  1.3148  0.3961    3.47    -47.4   -46.9    0.105
+   ff_hot_lv          1  43.45  1.3003  0.3939    4.02    -65.3   -62.1    0.001
+   sf_lv              7  52.28  1.3066  0.3928    4.05    -64.4   -66.1   -0.029
+   fs_lv              7  53.53  1.3077  0.3966    3.72    -55.2   -55.3    0.053
+   ff_cold_rclow      1  47.94  1.3019  0.3978    3.26    -45.9   -46.7    0.220
+
+Gt1/G spreads 1.1% and Gt3/G 1.6% over the ten corners, inside the 2%
+budget, and t3's static HD3 stays within 3.5 dB of the core's at the hot
+corners and within 1 dB elsewhere. Before the change, with identical cores
+at 1.71 and 0.185 of the signal tail (the same core bench on the schematic
+core of commit 1120c21, at the codes of its own trim bench), the same
+figures read as follows.
+
+.. code-block:: text
+
+   corner          code  G uS   Gt1/G   Gt3/G   go/G %  HD3 sig  HD3 t3
+   tt                 6  51.78  1.3213  0.3910    3.87    -59.0   -40.8
+   ss_cold           14  62.56  1.2985  0.3677    3.93    -47.5   -30.2
+   ff_hot             1  44.71  1.3298  0.4060    3.80    -65.3   -64.2
+   ss_cold_rclow      1  47.85  1.2785  0.3510    3.70    -44.1   -25.9
+   ff_hot_rchigh     15  56.08  1.4305  0.4155    5.74    -71.6   -59.4
+   ss_cold_hv        13  63.63  1.3017  0.3691    3.54    -47.6   -30.5
+   ff_hot_lv          1  43.41  1.3266  0.4041    4.73    -64.3   -60.0
+   sf_lv              7  52.13  1.3085  0.3793    4.63    -65.7   -43.1
+   fs_lv              7  53.82  1.3615  0.4009    4.25    -55.6   -39.9
+   ff_cold_rclow      1  47.85  1.2920  0.3899    3.33    -46.0   -27.5
+
+The 100 kHz gain of the function bench, before (commit 1120c21, extracted
+core, ``signoff sim benches/crossings.toml function`` with the five corners
+of the new lock) and after (``signoff run signoff/filter.toml`` for the five
+corners and ``make crossings`` for the others, all three cores extracted),
+is given below in dB with the fit's prediction.
+
+.. code-block:: text
+
+   corner          before    predicted   after
+   tt              -0.080      0.087     0.064
+   ss_cold         +0.037      0.052    -0.044
+   ff_hot          -0.087      0.125     0.154
+   ss_cold_rclow   +0.388      0.088    -0.020
+   ff_hot_rchigh   -1.334     -0.127    -0.135
+   ss_cold_hv      +0.160      0.105     0.039
+   ff_hot_lv       -0.457      0.001    -0.009
+   sf_lv           -0.119     -0.029    -0.063
+   fs_lv           -0.550      0.053     0.020
+   ff_cold_rclow   +0.262      0.220     0.162
+
+The own row gain_corners (within 0.3 dB at every corner) is met, from
+-0.135 to +0.154 dB, and the start-up row reads -0.141 to +0.137 dB. The
+prediction follows the filter within 0.11 dB. The crossing rows that the
+identical-core terminations missed (the gain at ff_hot_rchigh and fs_lv) are
+closed, and psrr_corners reads 49.8 dB at ff_hot_lv, over its 45 dB.
+
+The rows of ``signoff run signoff/filter.toml`` (five corners, cores
+extracted, 55 min on this machine with other runs beside it) read as
+follows, worst over the corners: cutoff error 2.41%, cutoff at -40 and 85 C
+8.57%, ripple 1.15 dB, HD3 at 400 mVpp -63.5 dBc at tt and -48.7 dBc at
+ss_cold_rclow, noise 99.6 uVrms, supply rejection 64.6 dB at tt and 54.3 dB
+at ff_hot_rchigh over 20 samples, CMFB margin 59.2 deg (ff_hot), power
+0.845 mW, 4 MHz attenuation 40.5 dB, model_cutoff 2.19%, model_hd3
+-48.6 dBc, hd3_sweep -63.5 dBc, output common mode 38.9 mV and offset
+18.3 mV over 20 samples. HD3 at 400 mVpp reads -63.5, -51.9, -68.0, -48.7
+and -70.3 dBc at the five corners. model_track reads 0.68, 0.48, 3.03,
+5.57 and 2.40 dB and stands in signoff/pending. The CMFB margin at ff_hot
+(59.2 deg) lies 0.8 deg under the plan's 60 deg, because the loads drawn in
+two rows carry more wiring on cmi (66 fF in kgf_core) than the schematics
+on which the grounded MIM was sized.
+
+The trim bench reads fc(14)/fc(1) of 1.68, 1.69, 1.67, 1.78 and 1.71 at
+the five corners, and the codes 6, 14, 1, 1 and 15 with bracketing steps
+of 3.9, 2.3, 6.6, 6.4 and 2.2%. The crossings trim at 13, 2, 7, 7 and 1.
+ff_hot_rchigh lies outside the window of codes 1 to 14 (fc(14) is
+987 kHz), because the spread of fc at one code between ss_cold_rclow and
+ff_hot_rchigh, 1.69, uses up the range. The DAC's base and bits were kept,
+since a lower base breaks the 7.5% step at the fast corners' codes, and the
+window stands in signoff/pending.
+
+The series-wiring fault on the scaled cells moves the model ladder's HD3
+least at tt (-48.7 dBc, inside -45 dBc), where the patched filter trims to
+code 15 at a cutoff near 0.43 MHz, and most at ss_cold (-26.9 dBc). The own
+row model_hd3 therefore holds -45 dBc at every corner (clean worst
+-48.6 dBc at ss_cold_rclow), and both series-wiring entries and the start-up
+fault fail by value (faults 3 of 3 in the same run).
+
 3. Design failures
 ==================
 
