@@ -49,50 +49,46 @@ The top cell kgf_filter has the pins below.
 
 ## 3. Results
 
-The figures below come from `bash .ci/run`, which runs `signoff run
-signoff/filter.toml` and `signoff run signoff/core.toml`. Every filter row
-simulates the core as extracted from its drawn layout (capacitance only),
-with the bias, the DAC and the ladder as schematics, so signoff labels them
-"on the schematic". The trim code is chosen by each bench at 27 C: 6 at tt,
-14 at ss_cold and 1 at ff_hot. Corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C, resistor and MIM high) and ff_hot (1.98 V, 85 C, resistor
-and MIM low).
+The figures below come from `signoff run signoff/filter.toml` in the work
+tree of this change (all three cores extracted from their drawn layouts,
+capacitance only, the bias, the DAC and the ladder as schematics, so
+signoff labels them "on the schematic"). The trim code is chosen by each
+bench at 27 C: 6, 14, 1, 1 and 15. Corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, resistor and MIM high), ff_hot (1.98 V, 85 C, both low),
+ss_cold_rclow (1.62 V, -40 C, both low) and ff_hot_rchigh (1.62 V, 85 C,
+both high).
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist |
-|---|---|---|---|---|---|
-| Cutoff error at 27 C, best code | at most 4 % | 1.82 % | 1.06 % | 0.19 % | core extracted |
-| Cutoff error at -40 and 85 C, code held | at most 10 % | 7.30 % | 6.56 % | 4.97 % | core extracted |
-| Passband ripple (worst of 27, -40, 85 C) | at most 1.5 dB | 1.22 dB | 1.09 dB | 1.21 dB | core extracted |
-| HD3, 400 mVpp at 100 kHz | at most -45 dBc (tt), -40 dBc | -66.5 dBc | -47.4 dBc | -65.1 dBc | core extracted |
-| Worst HD3 of 50, 100, 200 and 400 mVpp (own row) | at most -62 dBc (tt) | -64.4 dBc | | | core extracted |
-| Input noise, 10 kHz to 1 MHz | at most 120 uVrms (tt) | 102.5 uVrms | | | core extracted |
-| Input noise, design target (stretch) | at most 80 uVrms (tt) | 102.5 uVrms, missed | | | core extracted |
-| Supply rejection, 100 kHz, code 8, worst of 20 mismatch samples | at least 45 dB | 58.9 dB | 58.1 dB | 59.4 dB | core extracted |
-| CMFB phase margin, worst node and code | at least 50 deg | 66.2 deg | 70.8 deg | 62.1 deg | core extracted |
-| Start-up, 100 kHz gain after a slow ramp | within 0.5 dB | -0.07 dB | 0.10 dB | -0.10 dB | core extracted |
-| Power, idle | at most 1.0 mW (tt), target 0.90 mW | 0.854 mW | | | core extracted |
-| Passband gain at 100 kHz, transient | within 0.5 dB (tt) | -0.08 dB | | | core extracted |
-| 4 MHz attenuation against 100 kHz | at least 30 dB | 42.4 dB | 40.6 dB | 43.0 dB | core extracted |
-| Output common mode from 0.9 V, codes 0, 8, 15, worst of 20 mismatch samples | at most 50 mV | 25.3 mV | 40.7 mV | 23.1 mV | core extracted |
-| Differential offset, worst of 20 mismatch samples (stretch) | at most 20 mV | 25.7 mV | 25.8 mV | 25.4 mV | core extracted |
-| Core HD3, 400 mVpp at 100 kHz, core alone | at most -40 dBc | -58.4 dBc | -47.3 dBc | -66.4 dBc | extracted |
-| Model cutoff against transistors | at most 3 % | 1.42 % | 1.38 % | 1.55 % | model, core extracted |
-| Model ladder HD3, 400 mVpp at 100 kHz (own row) | at most -45 dBc (tt) | -58.6 dBc | | | model |
-| Model HD3 against transistors at 100 and 400 mVpp (own row) | at most 3 dB | 7.9 dB, missed | 1.6 dB | 2.0 dB | model, core extracted |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|
+| Cutoff error at 27 C, best code | at most 4 % | 1.60 % | 1.02 % | 0.11 % | 2.41 % | 0.91 % |
+| Cutoff error at -40 and 85 C, code held | at most 10 % | 7.15 % | 6.26 % | 4.85 % | 6.73 % | 8.57 % |
+| Passband ripple | at most 1.5 dB | 1.09 dB | 1.00 dB | 1.15 dB | 1.00 dB | 1.09 dB |
+| HD3, 400 mVpp at 100 kHz | at most -45 dBc (tt), -40 dBc | -63.5 dBc | -51.9 dBc | -68.0 dBc | -48.7 dBc | -70.3 dBc |
+| Worst HD3 of 50 to 400 mVpp (own row) | at most -62 dBc (tt) | -63.5 dBc | | | | |
+| Input noise, 10 kHz to 1 MHz | at most 120 uVrms (tt) | 99.6 uVrms | | | | |
+| Supply rejection, 100 kHz, worst of 20 samples | at least 45 dB | 64.6 dB | 63.4 dB | 65.5 dB | 60.5 dB | 54.3 dB |
+| CMFB phase margin, worst node and code | at least 50 deg | 65.2 deg | 71.4 deg | 59.2 deg | 67.8 deg | 64.5 deg |
+| Start-up, 100 kHz gain after a slow ramp | within 0.5 dB | 0.07 dB | 0.01 dB | 0.14 dB | 0.06 dB | -0.14 dB |
+| 100 kHz gain (own row gain_corners) | within 0.3 dB | 0.06 dB | -0.04 dB | 0.15 dB | -0.02 dB | -0.14 dB |
+| Power, idle | at most 1.0 mW (tt) | 0.845 mW | | | | |
+| 4 MHz attenuation against 100 kHz | at least 30 dB | 42.5 dB | 40.5 dB | 43.1 dB | 41.6 dB | 43.0 dB |
+| Output common mode, worst of 20 samples | at most 50 mV | 24.7 mV | 37.2 mV | 23.4 mV | 38.9 mV | 19.8 mV |
+| Differential offset, worst of 20 samples (stretch) | at most 20 mV | 18.2 mV | 18.2 mV | 18.3 mV | 18.2 mV | 18.1 mV |
+| Model cutoff against transistors | at most 3 % | 1.08 % | 1.12 % | 1.23 % | 1.34 % | 2.19 % |
+| Model ladder HD3 (own row) | at most -45 dBc | -63.0 dBc | -52.3 dBc | -65.0 dBc | -48.6 dBc | -67.9 dBc |
+| Model HD3 against transistors (own row) | at most 3 dB | 0.68 dB | 0.48 dB | 3.03 dB, missed | 5.57 dB, missed | 2.40 dB |
 
-signoff/core.toml signs SIGNOFF PASS: the drawn core passes DRC and LVS,
-and its layout fault is caught. signoff/filter.toml signs SIGNOFF OPEN, 16
-of 17 rows: every locked row is met at every corner, and the own row
-model_track is missed at tt, listed in signoff/pending after three recorded
-model attempts. The planted faults are caught: the start-up device's drain
-cut fails the start-up row at every corner, the triode devices wired in
-series (schematic and layout alike) fail hd3 and the model's model_hd3, and
-a triode gate drawn to the wrong input fails core LVS. signoff/pending,
-which CI prints, also lists the stretch targets that are missed (noise,
-offset), the ladder's MIM area (34,428 um2 against a 30,000 um2 target)
-and the cases that the corner crossings outside CI found (design notes,
-sections 2.5 and 2.9). On the transistors at tt the filter's dynamic range
-against a 10-bit ADC is 62.8 dB (`make records`, transistors, core extracted).
+The terminations t1 and t3 are the core scaled by geometry (kgf_core_t1,
+kgf_core_t3) on the signal tail line, and the loads hold go/G within 0.9%
+over the five corners, so the passband gain stays within 0.16 dB at every
+corner and crossing (design notes, section 2.18). signoff/core.toml signs
+the three drawn cells (DRC, LVS, core_hd3, the layout fault).
+signoff/filter.toml signs SIGNOFF OPEN on the own row model_track alone,
+which stands in signoff/pending; every locked row is met at the five
+corners, and the three planted faults fail by value. signoff/pending also
+lists the missed stretch noise target, the ladder's MIM area (57,473 um2
+against 30,000), the CMFB target of 60 deg (59.2 deg at ff_hot), the trim
+window at ff_hot_rchigh and the drawn blocks not built yet.
 
 ## 4. Build and test
 
