@@ -1623,7 +1623,8 @@ on which the grounded MIM was sized.
 
 The trim bench reads fc(14)/fc(1) of 1.68, 1.69, 1.67, 1.78 and 1.71 at
 the five corners, and the codes 6, 14, 1, 1 and 15 with bracketing steps
-of 3.9, 2.3, 6.6, 6.4 and 2.2%. The crossings trim at 13, 2, 7, 7 and 1.
+of 3.9, 2.3, 6.6, 6.4 and 2.2%. The crossings trim at 13, 2, 7, 7 and 1,
+with bracketing steps of 2.7, 6.8, 3.6, 3.9 and 6.5%.
 ff_hot_rchigh lies outside the window of codes 1 to 14 (fc(14) is
 987 kHz), because the spread of fc at one code between ss_cold_rclow and
 ff_hot_rchigh, 1.69, uses up the range. The DAC's base and bits were kept,

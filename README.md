@@ -79,8 +79,8 @@ both high).
 | Model HD3 against transistors (own row) | at most 3 dB | 0.68 dB | 0.48 dB | 3.03 dB, missed | 5.57 dB, missed | 2.40 dB |
 
 The terminations t1 and t3 are the core scaled by geometry (kgf_core_t1,
-kgf_core_t3) on the signal tail line, and the loads hold go/G within 0.9%
-over the five corners, so the passband gain stays within 0.16 dB at every
+kgf_core_t3) on the signal tail line, and the loads hold go/G to a 0.91%
+spread over the five corners (`make fit`, cores extracted), so the passband gain stays within 0.16 dB at every
 corner and crossing (design notes, section 2.18). signoff/core.toml signs
 the three drawn cells (DRC, LVS, core_hd3, the layout fault).
 signoff/filter.toml signs SIGNOFF OPEN on the own row model_track alone,
