@@ -1964,3 +1964,19 @@ W/nf. The check now holds 2% at tt, where only the bins act, and 5% at the
 other process corners. A broken bin gives an error or a current off by tens
 of percent, which either limit catches. The extracted cores simulate single
 fingers, so the sign-off sees the single-finger current.
+
+3.31 Layout of the scaled cells
+-------------------------------
+
+Four faults were met while the three cells were drawn from one table, each
+found by ``signoff run signoff/core.toml`` or the extraction and mended in
+layout/kgf_core.tcl. t1 failed Magic's LU.2 rule, because its wider input
+pair pushed the p-tap ring's top bar more than 15 um from its upper tail
+row, so every cell now has a p-tap bar above each tail row. t3 failed m2
+spacing between its vbias and tail1 tracks with 1.57 um CMFB tails, so
+vbias now keeps 0.6 um over tail1. t3's first split of the loads into two
+rows (6 and 5 fingers a side) left the two loads' centroids 0.49 um apart,
+and the split rule now weighs the centroids too (7 and 4, 0.16 um). With
+outp on the lower track of both load rows, kgf_core's outp carried 48.4 fF
+against 44.3 fF on outn, mostly from coupling to cmi, and swapping the
+tracks in the upper row brought the difference to 1.5 fF (section 2.10).
