@@ -1638,6 +1638,133 @@ row model_hd3 therefore holds -45 dBc at every corner (clean worst
 -48.6 dBc at ss_cold_rclow), and both series-wiring entries and the start-up
 fault fail by value (faults 3 of 3 in the same run).
 
+2.20 Supply path at high temperature
+------------------------------------
+
+A supply tone reaches the differential output only through the DC
+differential voltage that mismatch leaves on the ladder's nodes. The loads
+and CMFB diode of every core have their sources and n-wells on vdd, while
+the CMFB holds their drains at the node's common mode, so nearly the whole
+tone appears across their Vsd (at 100 kHz the node common modes move by 2 to
+3.5% of the tone, cmi by 99 to 99.7%). Their output conductance changes with
+Vsd, which makes the ladder's gain depend on the supply. A node that carries
+a DC differential level therefore passes it to the output modulated by the
+tone. A matched filter carries no such level and rejects the tone by 82 to
+85 dB, the rest coming from the asymmetry of the extracted cores.
+
+The bench and its rows run with code 8 and the inputs at rest, so the level
+is the offset of the sample. Sample 20 gives the row's worst figure at all
+five corners, and its offset is nearly the same at each of them (17.3 to
+17.4 mV at node 1, 18.0 to 18.2 mV at the output). The corner sets how
+strongly the supply moves the gain, and the same DC level costs 10 dB more
+rejection at ff_hot_rchigh than at tt. The loads run closer to their
+saturation edge there, where the conductance changes faster with Vsd. At
+code 8 a load finger of xin1 sits at Vsd 0.72 V with a Vsdsat of 0.23 V at
+ff_hot_rchigh, against 0.90 and 0.20 V at tt. The table below gives sample
+20, the matched filter with a 10 mV DC differential input, the matched
+filter at rest, and sample 20 with the cores' PMOS devices moved to a quiet
+supply (dB, AC at 100 kHz, extracted cores, bias and DAC as schematics).
+
+.. code-block:: text
+
+   corner          sample 20   matched, 10 mV DC in   matched   sample 20, PMOS quiet
+   tt                64.63            69.29             83.88          81.44
+   ss_cold           63.52            68.25             83.53          78.13
+   ff_hot            65.57            68.37             84.76          80.46
+   ss_cold_rclow     60.61            65.58             85.24          81.95
+   ff_hot_rchigh     54.46            59.09             82.34          79.01
+
+The sample-20 column agrees with the psrr row of the last sign-off (64.6,
+63.4, 65.5, 60.5 and 54.3 dB). ``signoff sim signoff/filter.toml psrr
+--corner ff_hot_rchigh --samples 20`` reads 54.34 dB at sample 20 and 59.13
+dB at sample 2, the next worst, with the rest from 59.7 to 86.9 dB.
+
+The path was found by matching one device group at a time in a sample and
+reading the rejection again. The share is the part of the sample's output
+phasor that the match removes, and the last column is the output's DC offset
+in mV. The figures are at ff_hot_rchigh (samples 20 and 2) and at tt (sample
+20), on the extracted cores.
+
+.. code-block:: text
+
+                               ff_hot_rchigh, 20       ff_hot_rchigh, 2            tt, 20
+   matched                        dB share  offset       dB share  offset       dB share  offset
+   nothing (the sample)        54.46  0.00   17.96    59.25  0.00   12.41    64.63  0.00   18.19
+   every device                82.34  1.00    0.00    82.34  1.01    0.00    83.88  1.01    0.00
+   kgf_core loads              60.09  0.48    9.93    62.80  0.35    4.44    69.86  0.46   10.02
+   kgf_core CMFB diode         54.40  0.01   17.96    59.23  0.00   12.41    64.59  0.01   18.19
+   kgf_core input pair         57.16  0.27   12.48    63.79  0.41    8.99    67.34  0.27   12.68
+   kgf_core triode devices     54.48  0.00   17.91    59.23  0.00   12.50    64.62  0.00   18.14
+   kgf_core tails              54.52  0.01   17.98    59.48  0.03   11.74    64.64  0.00   18.20
+   kgf_core CMFB pairs         54.58  0.01   17.96    59.15  0.01   12.41    64.71  0.01   18.19
+   kgf_core CMFB sinks         54.45  0.00   17.96    59.27  0.00   12.41    64.62  0.00   18.19
+   kgf_core_t1 loads           54.92  0.05   17.14    59.93  0.08   11.85    65.09  0.05   17.36
+   kgf_core_t1 CMFB diode      54.37  0.01   17.96    59.25  0.00   12.41    64.57  0.01   18.19
+   kgf_core_t1 input pair      55.98  0.16   14.92    61.42  0.22   10.46    66.13  0.16   15.12
+   kgf_core_t1 triode devices  54.45  0.00   17.98    59.24  0.00   12.41    64.63  0.00   18.21
+   kgf_core_t1 tails           54.79  0.04   17.46    59.45  0.02   12.25    65.18  0.06   17.68
+   kgf_core_t1 CMFB pairs      54.51  0.01   17.96    59.28  0.00   12.41    64.66  0.00   18.19
+   kgf_core_t1 CMFB sinks      54.45  0.00   17.96    59.26  0.00   12.41    64.62  0.00   18.19
+   kgf_core_t3 loads           54.56  0.01   17.43    58.95  0.04   13.12    64.76  0.01   17.66
+   kgf_core_t3 CMFB diode      54.50  0.00   17.96    59.24  0.00   12.41    64.66  0.00   18.19
+   kgf_core_t3 input pair      54.47  0.00   18.14    58.94  0.04   13.73    64.68  0.01   18.37
+   kgf_core_t3 triode devices  54.46  0.00   17.97    59.26  0.00   12.40    64.64  0.00   18.21
+   kgf_core_t3 tails           54.41  0.01   18.13    59.12  0.02   12.66    64.51  0.01   18.36
+   kgf_core_t3 CMFB pairs      54.48  0.00   17.96    59.22  0.00   12.41    64.65  0.00   18.19
+   kgf_core_t3 CMFB sinks      54.46  0.00   17.96    59.30  0.01   12.41    64.63  0.00   18.19
+   kgf_bias                    53.71  0.09   17.92    60.10  0.09   12.41    64.03  0.08   18.17
+   kgf_trim_dac                54.32  0.02   17.95    59.26  0.00   12.41    64.52  0.01   18.19
+   ladder MIM                  54.46  0.00   17.96    59.25  0.00   12.41    64.63  0.00   18.19
+   1 pF loads                  54.46  0.00   17.96    59.25  0.00   12.41    64.63  0.00   18.19
+   xin1 (node 1)               58.04  0.34   12.38    60.55  0.14   11.12    68.59  0.37   12.54
+   xin2 (node 1)               55.70  0.13   15.77    62.10  0.28   10.06    65.74  0.12   15.96
+   xt1 (node 1)                56.86  0.24   13.63    62.59  0.32    9.75    67.33  0.27   13.81
+   x21 (node 1)                57.34  0.28   12.95    58.84  0.05   12.76    67.36  0.27   13.13
+   x12 (node 2)                54.76  0.04   16.25    59.33  0.01   13.86    65.03  0.05   16.46
+   x32 (node 2)                54.21  0.03   18.63    62.12  0.29    4.92    64.21  0.05   18.88
+   x23 (node 3)                54.43  0.01   18.20    60.07  0.09    9.74    64.39  0.03   18.42
+   xt3 (node 3)                54.56  0.01   17.80    58.52  0.09   14.69    64.72  0.01   18.02
+   the eight cores             81.91  1.00    0.00    82.84  1.01    0.00    83.41  1.01    0.00
+
+Every group that makes the offset takes part, roughly in proportion to the
+offset it makes. The loads and input pairs of kgf_core and the input pairs
+of t1 make most of the offset and carry most of the share. The triode
+devices, tails, CMFB devices, bias, DAC and MIM change the offset by less
+than 1 mV and the rejection by less than 1 dB. In sample 20 the four cores
+of node 1 make most of the offset and dominate, xin1 first. In sample 2,
+node 2's x32 takes as large a share as xt1 and xin2, so the node that
+dominates is the one whose cores make the sample's offset. The supply does
+not come in through the bias lines or the CMFB. Holding vtail and vbias with
+1 uF moves the rejection by 0.4 dB at most, and putting the drains of the
+CMFB pairs on a quiet supply by 0.1 dB.
+
+The same mechanism applies to any DC level within the input range. With no
+mismatch, a DC differential input of 10, 30 and 100 mV reads 59.1, 49.6 and
+39.0 dB at ff_hot_rchigh and 69.3, 59.8 and 49.2 dB at tt on the AC
+analysis, and the transient reads 49.4 dB at 30 mV and ff_hot_rchigh. The
+psrr rows hold the inputs at rest and do not see this.
+
+The path lies in the cores' loads, so no change of the top level, the bias
+or the DAC removes it. Loads 2 um long instead of 1.5 um (the same fingers,
+edited into a copy of the extracted cores) raised sample 20 by 2.6 dB at
+ff_hot_rchigh and 4.0 dB at tt, and the 10 mV DC case by 1.3 dB at
+ff_hot_rchigh, too little for the change of go/G it costs the ladder fit
+(section 2.17). A load whose conductance does not follow the supply
+(cascoded) or a smaller offset would act on the cause, and both change the
+core.
+
+The check is the step ``psrr_path`` of benches/filter_checks.py (``python3
+benches/filter_checks.py psrr_path --corner ff_hot_rchigh --seed 20``, also
+part of ``make checks``), which writes its table to build/checks/. It builds
+the psrr bench's deck as the sign-off does for that sample (the kit's models
+with MC_MM_SWITCH=1 and the sample number as ngspice's seed), and matches a
+group by scaling its mismatch draw by zero in a copy of the kit's
+subcircuits. Every other device keeps its draw, because the kit draws once
+per instance in netlist order. The rejection is read with an AC source of 1
+V on vdd at 100 kHz, and ``--tran`` runs the bench's transient instead. For
+sample 20 at ff_hot_rchigh the AC reads 54.46 dB against 54.34 dB on the
+transient (the sign-off's own figure), and 60.09 against 59.96 dB with the
+loads of kgf_core matched.
 3. Design failures
 ==================
 
