@@ -1643,14 +1643,14 @@ fault fail by value (faults 3 of 3 in the same run).
 
 A supply tone reaches the differential output only through the DC
 differential voltage that mismatch leaves on the ladder's nodes. The loads
-and CMFB diode of every core have their sources and n-wells on vdd, while
-the CMFB holds their drains at the node's common mode, so nearly the whole
-tone appears across their Vsd (at 100 kHz the node common modes move by 2 to
-3.5% of the tone, cmi by 99 to 99.7%). Their output conductance changes with
-Vsd, which makes the ladder's gain depend on the supply. A node that carries
-a DC differential level therefore passes it to the output modulated by the
-tone. A matched filter carries no such level and rejects the tone by 82 to
-85 dB, the rest coming from the asymmetry of the extracted cores.
+of every core have their sources and n-wells on vdd, while the CMFB holds
+their drains at the node's common mode, so nearly the whole tone appears
+across their Vsd (at 100 kHz the node common modes move by 2.2 to 3.5% of
+the tone, cmi by 98.9 to 99.7%). Their output conductance changes with Vsd,
+which makes the ladder's gain depend on the supply. A node that carries a DC
+differential level therefore passes it to the output modulated by the tone.
+A matched filter carries no such level and rejects the tone by 82 to 85 dB,
+the rest coming from the asymmetry of the extracted cores.
 
 The bench and its rows run with code 8 and the inputs at rest, so the level
 is the offset of the sample. Sample 20 gives the row's worst figure at all
