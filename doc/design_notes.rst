@@ -1660,10 +1660,16 @@ strongly the supply moves the gain, and the same DC level costs 10 dB more
 rejection at ff_hot_rchigh than at tt. The loads run closer to their
 saturation edge there, where the conductance changes faster with Vsd. At
 code 8 a load finger of xin1 sits at Vsd 0.72 V with a Vsdsat of 0.23 V at
-ff_hot_rchigh, against 0.90 and 0.20 V at tt. The table below gives sample
-20, the matched filter with a 10 mV DC differential input, the matched
-filter at rest, and sample 20 with the cores' PMOS devices moved to a quiet
-supply (dB, AC at 100 kHz, extracted cores, bias and DAC as schematics).
+ff_hot_rchigh, against 0.90 and 0.20 V at tt. With a 10 mV DC input and no
+mismatch, the outp and outn fingers of xin1 differ in Vsd by 10.5 mV and in
+output conductance by 1.05 nS at ff_hot_rchigh against 0.34 nS at tt, a
+ratio of 3.0 (9.7 dB). The tone across their Vsd (97% of the supply) times
+that difference is 7 (tt) to 22 (ff_hot_rchigh) times the current that their
+gm difference draws from the tone on their Vsg (0.7 to 0.8% of the supply).
+The table below gives sample 20, the matched filter with a 10 mV DC
+differential input, the matched filter at rest, and sample 20 with the
+cores' PMOS devices moved to a quiet supply (dB, AC at 100 kHz, extracted
+cores, bias and DAC as schematics).
 
 .. code-block:: text
 
