@@ -1638,6 +1638,77 @@ row model_hd3 therefore holds -45 dBc at every corner (clean worst
 -48.6 dBc at ss_cold_rclow), and both series-wiring entries and the start-up
 fault fail by value (faults 3 of 3 in the same run).
 
+2.19 Triode ratio for all corners
+---------------------------------
+
+The flat-Gm optimum of the triode ratio moves with temperature, and the
+ratio of 0.14 had been taken at tt. It is now chosen on the filter at the
+five corners. ``python3 design/ratio_sweep.py`` scales the triode devices of
+the three extracted cores by width (diffusion and wiring as drawn), refits
+the ladder for each ratio, and runs the hd3 bench's filter at each corner's
+trimmed code. It also runs 50 to 400 mVpp at ss_cold_rclow, the corner of
+lowest overdrive, and at tt with the code held at 6 and at 7. The run on the
+cores of the ratio 0.14 gave the table below (build/ratio/sweep.txt, HD3 in
+dBc at 100 kHz, transistors, cores extracted, trim code in brackets). Its
+0.14 row reproduces the hd3 row of the sign-off in section 2.18 to 0.01 dB.
+
+.. code-block:: text
+
+   ratio   tt          ss_cold     ff_hot      ss_cold_rclow  ff_hot_rchigh  worst
+   0.130   -74.4 (6)   -55.4 (15)  -61.8 (1)   -53.1 (1)      -66.2 (15)     -53.1
+   0.135   -67.6 (6)   -53.4 (14)  -64.4 (1)   -50.7 (1)      -68.4 (15)     -50.7
+   0.140   -63.5 (6)   -51.9 (14)  -68.0 (1)   -48.7 (1)      -70.3 (15)     -48.7
+   0.145   -60.7 (6)   -50.6 (14)  -73.8 (1)   -47.1 (1)      -71.0 (15)     -47.1
+
+The worst point of 50 to 400 mVpp at tt limits the ratio from below. The
+sweep at tt, code held, and at ss_cold_rclow, trimmed, reads as follows.
+
+.. code-block:: text
+
+             tt, code 6                   tt, code 7                   ss_cold_rclow, code 1
+   ratio     50    100    200    400      50    100    200    400      50    100    200    400
+   0.130  -68.4  -64.0  -62.4  -74.4   -69.3  -64.9  -63.5  -72.0   -68.4  -65.2  -71.8  -53.1
+   0.135  -68.6  -64.4  -63.3  -67.6   -69.5  -65.3  -64.4  -66.9   -68.9  -66.1  -79.0  -50.7
+   0.140  -68.9  -64.8  -64.4  -63.5   -69.8  -65.7  -65.5  -63.4   -69.4  -67.1  -77.1  -48.7
+   0.145  -69.2  -65.2  -65.5  -60.7   -70.1  -66.2  -66.6  -61.0   -69.8  -68.2  -70.5  -47.1
+
+Each step of 0.005 moves the cold corners' HD3 at 400 mVpp by 1.3 to 2.4 dB
+and tt's 200 mVpp point by about 1 dB the other way. At 0.13 the worst
+corner gains another 2.4 dB, but tt at code 6 reads -62.4 dBc at 200 mVpp,
+over the -63 dBc that keeps 1 dB inside the hd3_sweep row, and ss_cold
+trims at code 15. 0.135 gives the lowest worst HD3 (-50.7 dBc at
+ss_cold_rclow) that keeps tt at -63.3 and -64.4 dBc at codes 6 and 7, so it
+is taken. At ss_cold_rclow the 400 mVpp point is the worst at every ratio,
+and the smaller amplitudes stay at -65 dBc or below.
+
+The three cells were redrawn at the new ratio. A pure scale of the triode
+width (1.89, 2.47 and 1.43 um) left the drawn t1 and t3 0.37% and 0.73% over
+the fitted Gt/G (``make fit``), so their fingers were narrowed to 2.46 and
+1.42 um, which puts them 0.10% and 0.28% over the fit. t3's finger is now
+9.5% under a pure scale of the core's, and its static HD3 at 200 mV peak
+stays within 0.8 dB of the core's at the cold corners. The fit's table on
+the extracted cells reads as follows (spice/kgf_ladder_params.spice).
+
+.. code-block:: text
+
+   corner          code  G uS   Gt1/G   Gt3/G   go/G %  HD3 sig  HD3 t3  gain dB
+   tt                 6  50.45  1.3045  0.3929    3.71    -62.3   -62.6    0.088
+   ss_cold           14  60.73  1.3124  0.3944    3.70    -48.7   -48.1    0.051
+   ff_hot             1  43.67  1.2975  0.3921    3.70    -61.7   -59.5    0.127
+   ss_cold_rclow      1  46.46  1.3102  0.3970    3.57    -45.8   -45.0    0.089
+   ff_hot_rchigh     15  54.79  1.2979  0.3920    4.49    -66.8   -61.9   -0.130
+   ss_cold_hv        13  61.78  1.3125  0.3943    3.53    -48.9   -48.3    0.106
+   ff_hot_lv          1  42.40  1.2974  0.3922    4.09    -60.9   -58.8    0.001
+   sf_lv              7  50.99  1.3040  0.3910    4.12    -73.8   -80.0   -0.031
+   fs_lv              7  52.23  1.3051  0.3948    3.78    -57.6   -58.1    0.053
+   ff_cold_rclow      1  46.82  1.2992  0.3961    3.31    -48.3   -49.5    0.226
+
+Gt1/G spreads 1.17% and Gt3/G 1.54% over the ten corners. G at tt is
+50.45 uS against 51.72 uS at 0.14, and the fit's capacitors follow it, so
+every corner trims to the same code as before. ``signoff run
+signoff/core.toml`` passes on the redrawn cells, and with the series-wiring
+patch applied each patched cell passes LVS (19, 19 and 17 devices).
+
 2.20 Supply path at high temperature
 ------------------------------------
 
@@ -2113,3 +2184,14 @@ and the split rule now weighs the centroids too (7 and 4, 0.16 um). With
 outp on the lower track of both load rows, kgf_core's outp carried 48.4 fF
 against 44.3 fF on outn, mostly from coupling to cmi, and swapping the
 tracks in the upper row brought the difference to 1.5 fF (section 2.10).
+
+3.32 Termination widths off the drawing grid
+--------------------------------------------
+
+The first trim of t1's and t3's triode fingers for the fit (2.455 and
+1.415 um) was drawn as 2.46 and 1.42 um, because the kit's device
+generator in Magic rounds a width to 0.01 um and Magic exits without a
+warning. The extracted cells then differed from their schematics, and the
+fit had measured the rounded devices. The widths found in the extracted
+netlists were written back into the schematics and the size table, and
+every width of the three cells is now given on the 0.01 um grid.
