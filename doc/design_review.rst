@@ -355,9 +355,9 @@ one.
 The kinkless core was read again with the terminations' static curves and
 the lossy node equations at every corner, and the plan for every row at
 every corner was reviewed. The table gives each finding of that round, the
-fix taken and the test or run that covers it. Rows 4.2, 4.5 and 4.6 belong
-to the second part of that work (the triode ratio for all corners, the
-supply path and the tail line), which follows this one.
+fix taken and the test or run that covers it. Rows 4.2, 4.5, 4.6 and 4.8
+were closed by the second part of that work (the triode ratio for all
+corners, the supply path and the tail line).
 
 .. list-table::
    :header-rows: 1
@@ -385,9 +385,14 @@ supply path and the tail line), which follows this one.
      - major
      - The triode ratio was chosen at tt, and the cold corners want a lower
        one.
-     - Left to the second part of the work.
-     - Not yet covered. HD3 at 400 mVpp at the five corners is recorded in
-       design notes section 2.18.
+     - The ratio is 0.135, chosen from a sweep of 0.13 to 0.145 on the
+       filter at the five corners for the lowest worst HD3 at 400 mVpp
+       (-50.7 against -48.7 dBc at 0.14) that keeps tt at -63 dBc or below
+       from 50 to 400 mVpp at codes 6 and 7. The three cells are redrawn
+       at that ratio (design notes, section 2.19).
+     - ``python3 design/ratio_sweep.py`` (build/ratio/sweep.txt); hd3,
+       hd3_corners and hd3_sweep in ``signoff run signoff/filter.toml``;
+       ``make crossings``.
    * - 4.3
      - major
      - CI's three corners missed the start-up and HD3 faults that the
@@ -407,9 +412,14 @@ supply path and the tail line), which follows this one.
    * - 4.5
      - minor
      - Supply rejection falls at high temperature and low supply.
-     - Left to the second part of the work. psrr_corners runs at the five
-       corners.
-     - psrr_corners (stretch) at the five corners; crossings.
+     - The path is recorded. The loads' output conductance follows their
+       Vsd, which carries the whole supply tone, so a node's DC differential
+       level (the offset under mismatch) is modulated by the tone. The loads
+       sit nearer their saturation edge at ff_hot_rchigh, where the same
+       offset costs 10 dB more. No cheap fix exists outside the cores, and
+       2 um loads gain only 2.6 dB there (design notes, section 2.20).
+     - psrr_corners (stretch) at the five corners; the step psrr_path of
+       ``make checks``; ``make crossings``.
    * - 4.6
      - minor
      - The shared tail line carries every source node's 2f ripple.
@@ -429,8 +439,12 @@ supply path and the tail line), which follows this one.
    * - 4.8
      - major
      - hd3_corners at -50 dBc is out of reach of the plan's levers.
-     - Left to the second part of the work (hd3_corners at -46 dBc).
-     - Not yet covered.
+     - Own row hd3_corners at most -46 dBc at every corner. The ratio was
+       judged at codes 6 and 7 with 1 dB of margin on hd3_sweep (section
+       2.19).
+     - hd3_corners in ``signoff run signoff/filter.toml``; the ratio sweep
+       at the five corners and codes 6 and 7 (design notes, section
+       2.19).
    * - 4.9
      - major
      - One script draws the three cells, so a wiring patch of the script
