@@ -2,7 +2,7 @@
 # ============================================================================
 # filter_checks.py : recorded checks of the whole filter, outside CI
 # ============================================================================
-"""Usage: filter_checks.py {swing,cmstep,all} [--corner tt]. Results in build/checks/."""
+"""Usage: filter_checks.py {swing,cmstep,tail,all} [--corner tt]. Results in build/checks/."""
 
 import argparse
 import os
@@ -27,16 +27,17 @@ CELLS = ("build/extracted/kgf_core.spice", "build/extracted/kgf_core_t1.spice",
          "build/netlist/kgf_trim_dac.spice")
 
 
-def run(name, corner, body):
+def run(name, corner, body, harness=None):
     header = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner],
                             check=True, capture_output=True, text=True).stdout
     missing = [cell for cell in CELLS if not (ROOT / cell).is_file()]
     if missing:
         raise SystemExit(f"filter_checks.py: {', '.join(missing)} missing, run `make fit` first")
     includes = "\n".join(f".include {ROOT}/{cell}" for cell in CELLS)
+    if harness is None:
+        harness = f".include {ROOT}/benches/include/harness.inc"
     deck = OUT / f"{name}_{corner}.sp"
-    deck.write_text(f"* {name} at {corner}\n{header}{includes}\n"
-                    f".include {ROOT}/benches/include/harness.inc\n{body}\n.end\n")
+    deck.write_text(f"* {name} at {corner}\n{header}{includes}\n{harness}\n{body}\n.end\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True,
                             env=dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit")))
     log = OUT / f"{name}_{corner}.log"
@@ -108,6 +109,108 @@ write {raw} v(outp) v(outn)
     report("cmstep", corner, lines)
 
 
+# ---- tail line ripple, DAC against held lines
+TAIL_TONES = {400: 0.1, 100: 0.025}    # mVpp and the peak a side, as in hd3.sp
+TAIL_LINES = ("vtail", "vbias")
+
+
+def held_harness(levels):
+    """The harness around a filter whose tail and CMFB lines sit on ideal sources."""
+    # The DAC stays in, on its own diode outputs, so the bias and its current
+    # draw are those of the filter. Only the lines change hands.
+    harness = (ROOT / "benches" / "include" / "harness.inc").read_text()
+    instance = "xdut inp inn outp outn vcm trim0 trim1 trim2 trim3 vdd 0 kgf_filter"
+    if instance not in harness:
+        raise SystemExit("filter_checks.py: no kgf_filter instance in harness.inc")
+    cell = "\n".join([
+        ".subckt kgf_filter_held inp inn outp outn vcm trim0 trim1 trim2 trim3 vdd vss",
+        "xbias iref vdd vss kgf_bias",
+        "xdac iref trim0 trim1 trim2 trim3 vtail_dac vbias_dac vdd vss kgf_trim_dac",
+        f"vholdtail vtail vss {levels['vtail']:.9g}",
+        f"vholdbias vbias vss {levels['vbias']:.9g}",
+        "xladder inp inn outp outn vcm vtail vbias",
+        "+ cm1 cm1 cm2 cm2 cm3 cm3 vdd vss kgf_ladder",
+        ".ends kgf_filter_held",
+    ])
+    return harness.replace(instance, instance + "_held") + "\n" + cell
+
+
+def tail_transients(raw, code=None):
+    lines = ["save v(outp) v(outn) v(xdut.vtail) v(xdut.vbias)"]
+    if code is not None:
+        lines += [f"alter etrim{bit} gain = {(code >> bit) & 1}" for bit in range(4)]
+    for mvpp, peak in TAIL_TONES.items():
+        lines += [
+            f"alter @vsigp[sin] = [ 0.9 {peak:g} 100k ]",
+            f"alter @vsign[sin] = [ 0.9 {-peak:g} 100k ]",
+            "tran 10n 50u 0 10n",
+            f"write {raw(mvpp)} v(outp) v(outn) v(xdut.vtail) v(xdut.vbias)",
+        ]
+    return lines
+
+
+def tail_figures(raw):
+    plot = rawfile.read(raw)[0]
+    time = plot.vector("time").real
+    output = plot.vector("v(outp)").real - plot.vector("v(outn)").real
+    figures = {"hd3": tones.hd3_dbc(time, output, 100e3, periods=3)}
+    for line in TAIL_LINES:
+        level = plot.vector(f"v(xdut.{line})").real
+        figures[line] = tones.components(time, level, [200e3], f_base=100e3, periods=3)[0]
+    return figures
+
+
+def tail(corner):
+    sources = """vdd vdd 0 {vdd}
+vsigp sigp 0 dc 0.9 ac 0.5 sin(0.9 0.1 100k)
+vsign sign 0 dc 0.9 ac -0.5 sin(0.9 -0.1 100k)"""
+
+    # code, quiescent lines and transients on the DAC
+    body = "\n".join([
+        f".include {ROOT}/benches/include/trim_search.inc",
+        sources,
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let vtail_q = v(xdut.vtail)",
+        "let vbias_q = v(xdut.vbias)",
+        'echo "vtail_q = $&vtail_q"',
+        'echo "vbias_q = $&vbias_q"',
+        *tail_transients(lambda mvpp: OUT / f"tail_dac{mvpp}_{corner}.raw"),
+        ".endc",
+    ])
+    log = run("tail_dac", corner, body)
+    found = dict(re.findall(r"^(trim_code|vtail_q|vbias_q) = (\S+)", log, re.M))
+    if len(found) != 3:
+        raise SystemExit("filter_checks.py: tail_dac printed no code or quiescent lines")
+    code = int(found["trim_code"])
+    levels = {"vtail": float(found["vtail_q"]), "vbias": float(found["vbias_q"])}
+
+    # same code, lines held at their quiescent values
+    body = "\n".join([
+        sources,
+        ".control",
+        "set num_threads=1",
+        *tail_transients(lambda mvpp: OUT / f"tail_held{mvpp}_{corner}.raw", code),
+        ".endc",
+    ])
+    run("tail_held", corner, body, held_harness(levels))
+
+    lines = [f"tail line at {corner}, code {code}, 100 kHz tone, cores extracted",
+             f"quiescent vtail {levels['vtail']:.4f} V, vbias {levels['vbias']:.4f} V"]
+    lines.append(f"{'mVpp':>5s}  {'vtail 2f uV':>11s}  {'vbias 2f uV':>11s}  "
+                 f"{'HD3 DAC dBc':>11s}  {'HD3 held dBc':>12s}  {'shift dB':>8s}")
+    for mvpp in TAIL_TONES:
+        dac = tail_figures(OUT / f"tail_dac{mvpp}_{corner}.raw")
+        held = tail_figures(OUT / f"tail_held{mvpp}_{corner}.raw")
+        lines.append(f"{mvpp:5d}  {abs(dac['vtail']) * 1e6:11.1f}  {abs(dac['vbias']) * 1e6:11.1f}  "
+                     f"{dac['hd3']:11.2f}  {held['hd3']:12.2f}  {held['hd3'] - dac['hd3']:8.2f}")
+        for line in TAIL_LINES:
+            if abs(held[line]) > 1e-9:
+                raise SystemExit(f"filter_checks.py: held {line} moves by {abs(held[line]):.3g} V")
+    report("tail", corner, lines)
+
+
 def report(name, corner, lines):
     text = "\n".join(lines) + "\n"
     (OUT / f"{name}_{corner}.txt").write_text(text)
@@ -116,11 +219,11 @@ def report(name, corner, lines):
 
 def main():
     parser = argparse.ArgumentParser(description="recorded checks of the whole filter")
-    parser.add_argument("check", choices=("swing", "cmstep", "all"))
+    parser.add_argument("check", choices=("swing", "cmstep", "tail", "all"))
     parser.add_argument("--corner", default="tt", choices=corner_names())
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
-    for name, check in (("swing", swing), ("cmstep", cmstep)):
+    for name, check in (("swing", swing), ("cmstep", cmstep), ("tail", tail)):
         if args.check in (name, "all"):
             check(args.corner)
 
