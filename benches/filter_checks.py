@@ -114,25 +114,37 @@ TAIL_TONES = {400: 0.1, 100: 0.025}    # mVpp and the peak a side, as in hd3.sp
 TAIL_LINES = ("vtail", "vbias")
 
 
-def held_harness(levels):
-    """The harness around a filter whose tail and CMFB lines sit on ideal sources."""
-    # The DAC stays in, on its own diode outputs, so the bias and its current
-    # draw are those of the filter. Only the lines change hands.
+def variant_harness(name, dac_lines, extra):
+    """The harness around a copy of kgf_filter with its DAC outputs and extra lines changed."""
     harness = (ROOT / "benches" / "include" / "harness.inc").read_text()
     instance = "xdut inp inn outp outn vcm trim0 trim1 trim2 trim3 vdd 0 kgf_filter"
     if instance not in harness:
         raise SystemExit("filter_checks.py: no kgf_filter instance in harness.inc")
     cell = "\n".join([
-        ".subckt kgf_filter_held inp inn outp outn vcm trim0 trim1 trim2 trim3 vdd vss",
+        f".subckt {name} inp inn outp outn vcm trim0 trim1 trim2 trim3 vdd vss",
         "xbias iref vdd vss kgf_bias",
-        "xdac iref trim0 trim1 trim2 trim3 vtail_dac vbias_dac vdd vss kgf_trim_dac",
-        f"vholdtail vtail vss {levels['vtail']:.9g}",
-        f"vholdbias vbias vss {levels['vbias']:.9g}",
+        f"xdac iref trim0 trim1 trim2 trim3 {dac_lines} vdd vss kgf_trim_dac",
+        *extra,
         "xladder inp inn outp outn vcm vtail vbias",
         "+ cm1 cm1 cm2 cm2 cm3 cm3 vdd vss kgf_ladder",
-        ".ends kgf_filter_held",
+        f".ends {name}",
     ])
-    return harness.replace(instance, instance + "_held") + "\n" + cell
+    return harness.replace(instance, instance.replace("kgf_filter", name)) + "\n" + cell
+
+
+def held_harness(levels):
+    """Tail and CMFB lines on ideal sources at their quiescent levels."""
+    # The DAC stays in, on its own diode outputs, so the bias and its current
+    # draw are those of the filter. Only the lines change hands.
+    return variant_harness("kgf_filter_held", "vtail_dac vbias_dac",
+                           [f"vholdtail vtail vss {levels['vtail']:.9g}",
+                            f"vholdbias vbias vss {levels['vbias']:.9g}"])
+
+
+def probe_harness():
+    """A 1 A AC current into each line, switched by the AC magnitudes."""
+    return variant_harness("kgf_filter_probe", "vtail vbias",
+                           ["iprobetail vss vtail dc 0 ac 1", "iprobebias vss vbias dc 0 ac 0"])
 
 
 def tail_transients(raw, code=None):
@@ -196,8 +208,36 @@ vsign sign 0 dc 0.9 ac -0.5 sin(0.9 -0.1 100k)"""
     ])
     run("tail_held", corner, body, held_harness(levels))
 
+    # impedance of each line at 200 kHz, same code, no input
+    body = "\n".join([
+        sources.replace("ac 0.5", "ac 0").replace("ac -0.5", "ac 0"),
+        ".control",
+        "set num_threads=1",
+        *[f"alter etrim{bit} gain = {(code >> bit) & 1}" for bit in range(4)],
+        "ac lin 1 200k 200k",
+        "let ztail = v(xdut.vtail)",
+        "alter @i.xdut.iprobetail[acmag] = 0",
+        "alter @i.xdut.iprobebias[acmag] = 1",
+        "ac lin 1 200k 200k",
+        "let zbias = v(xdut.vbias)",
+        "let ztail_ohm = mag(ac1.ztail)",
+        "let ztail_deg = ph(ac1.ztail)*180/pi",
+        "let zbias_ohm = mag(zbias)",
+        "let zbias_deg = ph(zbias)*180/pi",
+        *[f'echo "{name} = $&{name}"' for name in ("ztail_ohm", "ztail_deg", "zbias_ohm", "zbias_deg")],
+        ".endc",
+    ])
+    log = run("tail_line", corner, body, probe_harness())
+    if re.search(r"^Error", (OUT / f"tail_line_{corner}.log").read_text(), re.M):
+        raise SystemExit(f"filter_checks.py: tail_line failed, see build/checks/tail_line_{corner}.log")
+    line = {key: float(value) for key, value in
+            re.findall(r"^(z\w+) = (\S+)", log, re.M)}
+
     lines = [f"tail line at {corner}, code {code}, 100 kHz tone, cores extracted",
-             f"quiescent vtail {levels['vtail']:.4f} V, vbias {levels['vbias']:.4f} V"]
+             f"quiescent vtail {levels['vtail']:.4f} V, vbias {levels['vbias']:.4f} V",
+             f"impedance at 200 kHz, vtail {line['ztail_ohm'] / 1e3:.2f} kOhm at "
+             f"{line['ztail_deg']:.1f} deg, vbias {line['zbias_ohm'] / 1e3:.2f} kOhm at "
+             f"{line['zbias_deg']:.1f} deg"]
     lines.append(f"{'mVpp':>5s}  {'vtail 2f uV':>11s}  {'vbias 2f uV':>11s}  "
                  f"{'HD3 DAC dBc':>11s}  {'HD3 held dBc':>12s}  {'shift dB':>8s}")
     for mvpp in TAIL_TONES:
