@@ -34,6 +34,11 @@ C {devices/lab_pin.sym} 420 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l6 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l7 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MPTAILPAR[2:0] L=3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -330 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l86 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=l87 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 620 -300 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {Output units, L=3 inside the 2 to 4 um bin.
 The copy runs 2% high at tt, because the
 copies see more Vds than their diodes.} 360 -250 0 0 0.2 0.2 {}
@@ -50,16 +55,29 @@ C {devices/lab_pin.sym} 420 -190 0 1 {name=l21 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 380 -160 0 0 {name=l22 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -160 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=MNTAILPAR[2:0] L=4 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -190 0 1 {name=l89 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 580 -160 0 0 {name=l90 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -160 0 1 {name=l92 sig_type=std_logic lab=vss}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -160 0 0 {name=MNCM L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -190 0 1 {name=l33 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 980 -160 0 0 {name=l34 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -160 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {The tail line's diode is one tail unit (W=16 L=4),
-so a core tail of 9 units copies 9x and the scaled
+T {The tail line's diode is four tail units (W=16 L=4),
+each fed by its own output unit, so a core tail of
+9 units copies 9/4 of the diode and the scaled
 terminations copy their own finger counts. The CMFB
 line keeps the 4/2 unit of the CMFB tails.} 440 -120 0 0 0.2 0.2 {}
+T {Four units, not one, lower the line's impedance,
+because every core's source-node 2f ripple reaches
+vtail through the tails' drains. One unit left
+190 uV there at 400 mVpp and tt, and 2.2 dB of HD3.
+MNTAIL and MPTAIL stay single instances, because
+ngspice cannot name an arrayed device's current and
+the DAC and fit benches read theirs as the unit.} 1080 -130 0 0 0.2 0.2 {}
 
 T {Bit switches} 160 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MSWBASE L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
