@@ -144,10 +144,11 @@ the loop runs. The multiplier's devices are 6 um long so that they run at an
 inversion level near the resized input pair's, which holds the cutoff's
 drift from 27 C to 5 to 7% (section 3.17). The DAC copies Iref/8 into unit
 sources of nfet_01v8 2/6, with a base of 7 units and bits of 1, 2, 4 and 8
-units (section 3.18). Its sum is mirrored into one tail-unit diode (16/4)
-for each of vtail, vtail_t1 and vtail_t3, and into one CMFB unit (4/2) for
-vbias. The benches in benches/blocks/ (``make blocks``) gave the figures
-below on the schematic, at code 8.
+units (section 3.18). Its sum is mirrored into a diode of four tail units
+(16/4) for vtail (section 2.21) and into one CMFB unit (4/2) for vbias. The
+benches in benches/blocks/ (``make blocks``) gave the figures below on the
+schematic, at code 8, when the DAC still had one tail-unit diode for each
+of vtail, vtail_t1 and vtail_t3.
 
 .. list-table::
    :header-rows: 1
@@ -864,7 +865,8 @@ against 1.02 mV at tt). The transistor filter also carries 2f ripple on the
 shared DAC lines (0.19 mV on vtail, 0.16 mV on vtail_t1), which modulates
 every tail and which the model ladder, whose tail pins end in 1 GOhm, does
 not have. That is the lead left for a fourth attempt, not tested here. The
-row stays in signoff/pending with the first attempt's 7.9 dB.
+row stays in signoff/pending with the first attempt's 7.9 dB. The fourth
+attempt, on the tail line, is in section 2.21.
 
 2.13 Series-wiring fault
 ------------------------
@@ -1638,6 +1640,231 @@ row model_hd3 therefore holds -45 dBc at every corner (clean worst
 -48.6 dBc at ss_cold_rclow), and both series-wiring entries and the start-up
 fault fail by value (faults 3 of 3 in the same run).
 
+2.21 Tail line ripple
+---------------------
+
+Every core of the ladder (the six signal cores, kgf_core_t1 and
+kgf_core_t3) takes its tail bias from vtail and its CMFB tail bias from
+vbias, both diode outputs of kgf_trim_dac. At a large input each core's
+source nodes carry a ripple at twice the tone, which reaches vtail through
+the tails' drains. The line then moves every tail at 2f, and the tails'
+current mixes with the tone into the third harmonic.
+
+``python3 benches/filter_checks.py tail --corner NAME`` (one step of ``make
+checks``, results in build/checks/tail_NAME.txt) measures this under the
+hd3 bench's conditions: 400 mVpp differential at 100 kHz, the code of the
+trim search at 27 C, the cores extracted and the bias and DAC as
+schematics. It reads the quiescent lines at the corner, runs 400 and
+100 mVpp with the DAC on the lines, and runs both again with vtail and
+vbias held by ideal sources at those levels and the DAC left on its own
+outputs. A third deck reads each line's impedance at 200 kHz. HD3 is taken
+over the last three periods, as in the hd3 bench, and the 2f ripple is the
+peak amplitude at 200 kHz over the same record.
+
+With the diode of one tail unit (the DAC of commit 597efd0) the step read
+as follows at the five corners. The shift is the held figure less the
+DAC's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - vtail 2f (uV)
+     - vbias 2f (uV)
+     - HD3 400 mVpp, DAC / held (dBc)
+     - Shift at 400 / 100 mVpp (dB)
+   * - tt
+     - 6
+     - 189.5
+     - 1.2
+     - -63.48 / -65.69
+     - -2.22 / +0.15
+   * - ss_cold
+     - 14
+     - 275.1
+     - 0.7
+     - -51.91 / -52.95
+     - -1.03 / +0.44
+   * - ff_hot
+     - 1
+     - 119.2
+     - 2.0
+     - -67.98 / -65.90
+     - +2.08 / +0.06
+   * - ss_cold_rclow
+     - 1
+     - 87.9
+     - 3.5
+     - -48.71 / -49.05
+     - -0.34 / +0.18
+   * - ff_hot_rchigh
+     - 15
+     - 323.3
+     - 0.7
+     - -70.31 / -63.53
+     - +6.77 / +0.19
+
+The ripple moves HD3 at 400 mVpp by more than 1 dB at four corners, in
+either direction. At tt and ss_cold it adds to the cores' own third
+harmonic, and at ff_hot and ff_hot_rchigh it cancels part of it, so the
+low HD3 of the fast corners was partly an accident of the line's impedance
+and phase. At 100 mVpp the ripple is 15 times smaller and HD3 moves by
+under 0.5 dB. vbias carries under 4 uV and has no part in it.
+
+The line's impedance at 200 kHz, from the step's third deck run on each
+DAC at the same codes, is given below in kOhm and degrees. With one unit
+it is the diode's 1/gm (about 17.7 kOhm at tt) in parallel with about
+57 pF of tail gates, and vbias, whose CMFB tails draw far less gate area,
+is resistive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_rclow
+     - ff_hot_rchigh
+   * - vtail, one unit
+     - 10.92 / -52
+     - 9.65 / -51
+     - 12.07 / -54
+     - 12.13 / -57
+     - 9.57 / -50
+   * - vtail, four units
+     - 4.22 / -18
+     - 3.66 / -17
+     - 4.86 / -19
+     - 5.25 / -22
+     - 3.55 / -17
+   * - vbias
+     - 21.14 / -1
+     - 18.54 / -1
+     - 24.12 / -1
+     - 26.19 / -1
+     - 18.08 / -1
+
+Because the tail gates already load the line, a capacitor must be large to
+help. By the impedance at tt, 100 pF brings it to about 4.9 kOhm and
+600 pF to about 1.2 kOhm, and the first alone needs some 50,000 um2 of
+MIM. The diode was made four tail units instead, each fed by its own
+output unit of the summing mirror (MPTAIL and MNTAIL with MPTAILPAR[2:0]
+and MNTAILPAR[2:0] in xschem/kgf_trim_dac.sch), so the line's current
+density and level are unchanged (0.5996 V at tt) and its conductance is
+four times higher. vbias is left as it was. ``signoff sim
+signoff/filter.toml power hd3_sweep --corner tt`` after the change reads
+0.861 mW (0.845 mW before) and a worst HD3 of -63.86 dBc from 50 to
+400 mVpp, now at 200 mVpp (-68.87, -64.68, -63.86 and -65.63 dBc at 50,
+100, 200 and 400 mVpp, against -63.5 dBc at 400 mVpp before).
+
+With four units ``filter_checks.py tail`` reads 74.5 uV of ripple on
+vtail at 400 mVpp at tt (4.9 uV at 100 mVpp) and HD3 of -65.63 dBc with
+the DAC against -65.69 dBc held. At ff_hot_rchigh it reads 122.0 uV and
+-65.01 against -63.53 dBc. HD3 at every corner comes from ``signoff sim
+signoff/filter.toml model --corner
+tt,ss_cold,ff_hot,ss_cold_rclow,ff_hot_rchigh`` (its transistor filter is
+the hd3 bench's), before and after the change.
+
+The table gives HD3 in dBc with one diode unit, with four, and with the
+held lines of the first table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 400 mVpp, one unit
+     - 400 mVpp, four units
+     - 400 mVpp, held
+     - 100 mVpp, one unit
+     - 100 mVpp, four units
+   * - tt
+     - -63.48
+     - -65.63
+     - -65.69
+     - -64.81
+     - -64.68
+   * - ss_cold
+     - -51.91
+     - -52.83
+     - -52.95
+     - -70.86
+     - -70.43
+   * - ff_hot
+     - -67.98
+     - -66.26
+     - -65.90
+     - -61.75
+     - -61.69
+   * - ss_cold_rclow
+     - -48.71
+     - -48.96
+     - -49.05
+     - -67.13
+     - -66.98
+   * - ff_hot_rchigh
+     - -70.31
+     - -65.01
+     - -63.53
+     - -65.78
+     - -65.59
+
+The filter's HD3 at 400 mVpp now lies within 0.4 dB of the held figure at
+four corners and 1.5 dB at ff_hot_rchigh, which had the largest ripple
+with one unit and keeps 122 uV. It gains 2.1 dB at
+tt and 0.9 dB at ss_cold, and loses the cancellation at the fast corners
+(1.7 dB at ff_hot and 5.3 dB at ff_hot_rchigh), which stay more than
+19 dB inside the own row hd3_corners (-46 dBc). The worst corner,
+ss_cold_rclow, gains 0.25 dB. ``signoff sim signoff/filter.toml cmfb
+startup trim --corner tt,ff_hot_rchigh`` after the change read a CMFB
+margin of 65.2 and 64.5 deg, a start-up gain of 0.07 and -0.14 dB, cutoff
+errors of 1.60 and 0.91%, cutoff drift of 7.15 and 8.57% and a ripple of
+1.09 dB at both, the figures of the results table before the change.
+
+The line was the lead left for a fourth attempt at model_track (section
+2.12). The model bench reads it as follows before and after (dB, cores
+extracted, model_cutoff and model_hd3 as well).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_cutoff (%), before / after
+     - model_hd3 (dBc), before / after
+     - model_track (dB), before / after
+   * - tt
+     - 1.075 / 1.094
+     - -62.97 / -62.97
+     - 0.68 / 2.66
+   * - ss_cold
+     - 1.118 / 1.147
+     - -52.34 / -52.34
+     - 0.48 / 0.49
+   * - ff_hot
+     - 1.229 / 1.242
+     - -64.95 / -64.95
+     - 3.03 / 1.32
+   * - ss_cold_rclow
+     - 1.338 / 1.347
+     - -48.55 / -48.55
+     - 5.57 / 5.72
+   * - ff_hot_rchigh
+     - 2.194 / 2.231
+     - -67.91 / -67.91
+     - 2.40 / 2.90
+
+The model ladder's tail pins end in 1 GOhm, so it has no line ripple, and
+with the line decoupled model_track compares the model with a transistor
+filter close to the held line. The ripple was the cause of the miss at
+ff_hot, which is now met (1.32 against 3.03 dB). At tt and ff_hot_rchigh
+the ripple had been pulling the transistor filter towards the model, and
+model_track rises to 2.66 and 2.90 dB, still inside 3 dB. At ss_cold_rclow
+the difference comes from 100 mVpp (-66.98 against -72.70 dBc), where the
+ripple is under 8 uV, so the line is not its cause. This is the fourth
+recorded attempt at model_track, and the row stays in signoff/pending for
+ss_cold_rclow alone among the five corners.
+
 3. Design failures
 ==================
 
@@ -1980,3 +2207,15 @@ and the split rule now weighs the centroids too (7 and 4, 0.16 um). With
 outp on the lower track of both load rows, kgf_core's outp carried 48.4 fF
 against 44.3 fF on outn, mostly from coupling to cmi, and swapping the
 tracks in the upper row brought the difference to 1.5 fF (section 2.10).
+
+3.32 Arrayed devices unreadable by name
+---------------------------------------
+
+The first four-unit diode of the tail line (section 2.21) made MPTAIL and
+MNTAIL instance arrays, which xschem netlists as XMNTAIL[0] and so on.
+ngspice cannot read such a device's operating point, because it takes the
+bracket of @m.xdac.xmntail[0]... for a vector index, and the DAC block
+bench (benches/blocks/dac_code.sp) and the fit's core bench
+(benches/core_fit.sp) read the unit current of xmntail and xmptail by name.
+MPTAIL and MNTAIL were kept as single instances beside the arrays
+MPTAILPAR[2:0] and MNTAILPAR[2:0], so both benches still read one unit.
