@@ -5,12 +5,14 @@ A fully differential third-order Gm-C anti-aliasing low-pass filter with a
 the column amplifier and a 10-bit SAR ADC. It is built on SKY130 1.8 V
 devices and runs from 1.62 to 1.98 V over -40 to 85 C. The response is the
 doubly terminated 1 dB Chebyshev ladder, simulated by a leapfrog of eight
-identical cores with 0 dB passband gain.
+cores (six alike and two scaled copies as terminations) with 0 dB passband
+gain.
 
 Each core is a Krummenacher-Joehl transconductor. Its nfet_01v8_lvt input
 pair (2 x 3.5/1 a side) has a tail under each source, and two nfet_01v8_lvt
-triode devices (1.96/4 fingers) in parallel between the sources, one gated
-by each input, flatten Gm over the input range. The kit's model gives these
+triode devices (1.89/4 fingers, a triode-to-input ratio of 0.135 chosen at
+the five corners) in parallel between the sources, one gated by each input,
+flatten Gm over the input range. The kit's model gives these
 triode devices a conductance corner at Vds = 0, which sets the filter's
 distortion below 400 mVpp, and the core is sized so that this kink costs
 least: the pair runs at a higher overdrive, which the triode devices share,
@@ -32,7 +34,7 @@ that covers each.
                       +--[core t1]               |                         +--[core t3]
  vcm (0.9 V) --> every core's CMFB; the cores of one node share cmo and cmi
  kgf_bias (beta multiplier, start-up) --iref--> kgf_trim_dac <-- trim0..trim3
-                                   vtail, vtail_t1, vtail_t3, vbias --> core tails and CMFB tails
+                                   vtail, vbias --> every core's tails and CMFB tails
 ```
 
 ## 2. Pins
@@ -107,8 +109,8 @@ Python 3 with numpy, scipy and pytest (matplotlib for the plots), and
 | `make model` | compiles the Verilog-A core model with OpenVAF into build/model/ |
 | `make fit` | extracts the drawn core, runs the core bench at tt and the ladder fit, which rewrites spice/kgf_ladder_params.spice |
 | `make blocks` | core block benches (triode ratio and wiring, tail current sweep, ss_cold headroom of every device, overdrive sweep, the triode kink of one device and of the core, noise budget by device group, every multi-finger device of kgf_core, kgf_core_t1 and kgf_core_t3 against nf = 1 devices at every corner) and bias and DAC benches at every corner; needs matplotlib |
-| `make checks` | node swing at 900 kHz and a common-mode step on the extracted core, outside CI |
-| `make crossings` | every filter bench once at the six corner crossings of benches/crossings.toml and at the kink's worst corner, outside CI |
+| `make checks` | node swing at 900 kHz, a common-mode step, the tail line's 2f ripple against held lines, and the supply path under mismatch (one device group matched at a time), on the extracted cores, outside CI |
+| `make crossings` | every filter bench once at the five corner crossings of benches/crossings.toml, outside CI |
 | `make records` | long records on the model ladder and the transistor filter at every corner (THD against amplitude, frequency record, 2^16-point spectra, dynamic range), outside CI |
 | `make figures` | the datasheet's response, trim, noise and spectrum curves from transistor runs, outside CI |
 
@@ -124,7 +126,7 @@ The build writes only under build/.
 | layout/ | the Magic script that draws kgf_core and its terminations from one size table, and its plot script |
 | spice/ | hand-written ladder and top, and the generated ladder parameters |
 | model/ | the Verilog-A core model |
-| design/ | the ladder fit and the datasheet's curves |
+| design/ | the ladder fit, the triode ratio sweep and the datasheet's curves |
 | benches/ | sign-off benches, their includes, block benches, the crossings configuration, the ngspice set-up |
 | measure/ | cutoff, ripple, HD3, tone and supply-rejection measurements on ngspice raw files |
 | tests/ | pytest cases of the measurements, and the planted faults in tests/faults/ |
