@@ -16,7 +16,7 @@ EXTRACTED   := $(CORE_CELLS:%=build/extracted/%.spice)
 # Trim codes that the trim bench picks at each corner and crossing; the fit
 # centres the 100 kHz gain on the corners and tabulates the crossings.
 FIT_CODES     ?= tt=6,ss_cold=14,ff_hot=1,ss_cold_rclow=1,ff_hot_rchigh=15
-FIT_CROSSINGS ?= ss_cold_hv=13,ff_hot_lv=1,sf_lv=7,fs_lv=7,ff_cold_rclow=1
+FIT_CROSSINGS ?= ss_cold_hv=13,ff_hot_lv=2,sf_lv=7,fs_lv=7,ff_cold_rclow=1
 export HOME ?= /tmp
 
 # Own ngspice runs read the sign-off's .spiceinit, so every bench sees the
