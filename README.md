@@ -51,8 +51,8 @@ The top cell kgf_filter has the pins below.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/filter.toml` in the work
-tree of this change (all three cores extracted from their drawn layouts,
+The figures below come from `signoff run signoff/filter.toml` on the final
+design of this change (all three cores extracted from their drawn layouts,
 capacitance only, the bias, the DAC and the ladder as schematics, so
 signoff labels them "on the schematic"). The trim code is chosen by each
 bench at 27 C: 6, 14, 1, 1 and 15. Corners are tt (1.8 V, 27 C), ss_cold
@@ -62,35 +62,41 @@ both high).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
-| Cutoff error at 27 C, best code | at most 4 % | 1.60 % | 1.02 % | 0.11 % | 2.41 % | 0.91 % |
-| Cutoff error at -40 and 85 C, code held | at most 10 % | 7.15 % | 6.26 % | 4.85 % | 6.73 % | 8.57 % |
+| Cutoff error at 27 C, best code | at most 4 % | 1.61 % | 1.09 % | 0.06 % | 2.56 % | 0.97 % |
+| Cutoff error at -40 and 85 C, code held | at most 10 % | 7.20 % | 6.30 % | 4.96 % | 6.89 % | 8.65 % |
 | Passband ripple | at most 1.5 dB | 1.09 dB | 1.00 dB | 1.15 dB | 1.00 dB | 1.09 dB |
-| HD3, 400 mVpp at 100 kHz | at most -45 dBc (tt), -40 dBc | -63.5 dBc | -51.9 dBc | -68.0 dBc | -48.7 dBc | -70.3 dBc |
-| Worst HD3 of 50 to 400 mVpp (own row) | at most -62 dBc (tt) | -63.5 dBc | | | | |
-| Input noise, 10 kHz to 1 MHz | at most 120 uVrms (tt) | 99.6 uVrms | | | | |
-| Supply rejection, 100 kHz, worst of 20 samples | at least 45 dB | 64.6 dB | 63.4 dB | 65.5 dB | 60.5 dB | 54.3 dB |
-| CMFB phase margin, worst node and code | at least 50 deg | 65.2 deg | 71.4 deg | 59.2 deg | 67.8 deg | 64.5 deg |
-| Start-up, 100 kHz gain after a slow ramp | within 0.5 dB | 0.07 dB | 0.01 dB | 0.14 dB | 0.06 dB | -0.14 dB |
-| 100 kHz gain (own row gain_corners) | within 0.3 dB | 0.06 dB | -0.04 dB | 0.15 dB | -0.02 dB | -0.14 dB |
-| Power, idle | at most 1.0 mW (tt) | 0.845 mW | | | | |
-| 4 MHz attenuation against 100 kHz | at least 30 dB | 42.5 dB | 40.5 dB | 43.1 dB | 41.6 dB | 43.0 dB |
-| Output common mode, worst of 20 samples | at most 50 mV | 24.7 mV | 37.2 mV | 23.4 mV | 38.9 mV | 19.8 mV |
-| Differential offset, worst of 20 samples (stretch) | at most 20 mV | 18.2 mV | 18.2 mV | 18.3 mV | 18.2 mV | 18.1 mV |
-| Model cutoff against transistors | at most 3 % | 1.08 % | 1.12 % | 1.23 % | 1.34 % | 2.19 % |
-| Model ladder HD3 (own row) | at most -45 dBc | -63.0 dBc | -52.3 dBc | -65.0 dBc | -48.6 dBc | -67.9 dBc |
-| Model HD3 against transistors (own row) | at most 3 dB | 0.68 dB | 0.48 dB | 3.03 dB, missed | 5.57 dB, missed | 2.40 dB |
+| HD3, 400 mVpp at 100 kHz | at most -45 dBc (tt), -40 dBc | -71.8 dBc | -54.6 dBc | -63.1 dBc | -51.1 dBc | -63.5 dBc |
+| HD3, 400 mVpp (own row hd3_corners) | at most -46 dBc | -71.8 dBc | -54.6 dBc | -63.1 dBc | -51.1 dBc | -63.5 dBc |
+| Worst HD3 of 50 to 400 mVpp (own row) | at most -62 dBc (tt) | -62.8 dBc | | | | |
+| Input noise, 10 kHz to 1 MHz | at most 120 uVrms (tt) | 104.1 uVrms | | | | |
+| Supply rejection, 100 kHz, worst of 20 samples | at least 45 dB | 67.8 dB | 65.7 dB | 69.5 dB | 63.8 dB | 58.5 dB |
+| CMFB phase margin, worst node and code | at least 50 deg | 65.1 deg | 71.4 deg | 59.2 deg | 67.8 deg | 64.4 deg |
+| Start-up, 100 kHz gain after a slow ramp | within 0.5 dB | 0.07 dB | 0.01 dB | 0.14 dB | 0.05 dB | -0.14 dB |
+| 100 kHz gain (own row gain_corners) | within 0.3 dB | 0.07 dB | -0.04 dB | 0.16 dB | -0.01 dB | -0.13 dB |
+| Power, idle | at most 1.0 mW (tt) | 0.861 mW | | | | |
+| 4 MHz attenuation against 100 kHz | at least 30 dB | 42.4 dB | 40.5 dB | 43.1 dB | 41.6 dB | 43.0 dB |
+| Output common mode, worst of 20 samples | at most 50 mV | 22.3 mV | 33.7 mV | 17.0 mV | 36.5 mV | 14.0 mV |
+| Differential offset, worst of 20 samples (stretch) | at most 20 mV | 11.8 mV | 11.6 mV | 11.9 mV | 11.7 mV | 11.7 mV |
+| Model cutoff against transistors | at most 3 % | 1.12 % | 1.20 % | 1.27 % | 1.37 % | 2.31 % |
+| Model ladder HD3 (own row) | at most -45 dBc | -65.7 dBc | -53.9 dBc | -62.5 dBc | -50.5 dBc | -66.0 dBc |
+| Model HD3 against transistors (own row) | at most 3 dB | 6.15 dB, missed | 0.68 dB | 0.60 dB | 5.13 dB, missed | 2.44 dB |
 
 The terminations t1 and t3 are the core scaled by geometry (kgf_core_t1,
-kgf_core_t3) on the signal tail line, and the loads hold go/G to a 0.91%
-spread over the five corners (`make fit`, cores extracted), so the passband gain stays within 0.16 dB at every
-corner and crossing (design notes, section 2.18). signoff/core.toml signs
-the three drawn cells (DRC, LVS, core_hd3, the layout fault).
+kgf_core_t3) on the signal tail line, and the loads hold go/G flat over the
+five corners, so the passband gain stays within 0.19 dB at every corner and
+crossing (design notes, sections 2.18 and 2.22). The triode ratio of 0.135
+was chosen from a sweep at the five corners (section 2.19), and the DAC's
+tail-line diode is four units, which cuts the 2f ripple that every core
+puts on vtail (section 2.21). The supply path under mismatch runs through
+the loads' output conductance (section 2.20). signoff/core.toml signs the
+three drawn cells (DRC, LVS, core_hd3, the layout fault).
 signoff/filter.toml signs SIGNOFF OPEN on the own row model_track alone,
 which stands in signoff/pending; every locked row is met at the five
-corners, and the three planted faults fail by value. signoff/pending also
-lists the missed stretch noise target, the ladder's MIM area (57,473 um2
-against 30,000), the CMFB target of 60 deg (59.2 deg at ff_hot), the trim
-window at ff_hot_rchigh and the drawn blocks not built yet.
+corners, hd3_corners is met, and the three planted faults fail by value.
+signoff/pending also lists the ratio margin on the four-unit diode, the
+missed stretch noise target, the ladder's MIM area (57,038 um2 against
+30,000), the CMFB target of 60 deg (59.2 deg at ff_hot), the trim window at
+ff_hot_rchigh and the drawn blocks not built yet.
 
 ## 4. Build and test
 
