@@ -1650,8 +1650,9 @@ the three extracted cores by width (diffusion and wiring as drawn), refits
 the ladder for each ratio, and runs the hd3 bench's filter at each corner's
 trimmed code. It also runs 50 to 400 mVpp at ss_cold_rclow, the corner of
 lowest overdrive, and at tt with the code held at 6 and at 7. The run on the
-cores of the ratio 0.14 gave the table below (build/ratio/sweep.txt, HD3 in
-dBc at 100 kHz, transistors, cores extracted, trim code in brackets). Its
+cores of the ratio 0.14 and the one-unit tail diode of that time gave the
+table below (HD3 in dBc at 100 kHz, transistors, cores extracted, trim
+code in brackets). Its
 0.14 row reproduces the hd3 row of the sign-off in section 2.18 to 0.01 dB.
 
 .. code-block:: text
@@ -2069,6 +2070,95 @@ the difference comes from 100 mVpp (-66.98 against -72.70 dBc), where the
 ripple is under 8 uV, so the line is not its cause. This is the fourth
 recorded attempt at model_track, and the row stays in signoff/pending for
 ss_cold_rclow alone among the five corners.
+
+2.22 The filter at the five corners, ratio 0.135 and the four-unit tail diode
+-----------------------------------------------------------------------------
+
+The rows of ``signoff run signoff/filter.toml`` on the final design (ratio
+0.135, the four-unit tail diode, the three cores extracted, bias and DAC
+as schematics, 56 min with ``make crossings`` beside it) read as follows at
+tt, ss_cold, ff_hot, ss_cold_rclow and ff_hot_rchigh.
+
+.. code-block:: text
+
+   row                        tt       ss_cold  ff_hot   ss_cold_rclow  ff_hot_rchigh
+   trim code                  6        14       1        1              15
+   cutoff error %             1.61     1.09     0.06     2.56           0.97
+   cutoff at -40/85 C %       7.20     6.30     4.96     6.89           8.65
+   ripple dB                  1.09     1.00     1.15     1.00           1.09
+   HD3 400 mVpp dBc           -71.8    -54.6    -63.1    -51.1          -63.5
+   psrr, worst of 20, dB      67.8     65.7     69.5     63.8           58.5
+   CMFB margin deg            65.1     71.4     59.2     67.8           64.4
+   start-up gain dB           0.07     0.01     0.14     0.05           -0.14
+   100 kHz gain dB            0.07     -0.04    0.16     -0.01          -0.13
+   4 MHz attenuation dB       42.4     40.5     43.1     41.6           43.0
+   output CM, worst of 20 mV  22.3     33.7     17.0     36.5           14.0
+   offset, worst of 20 mV     11.8     11.6     11.9     11.7           11.7
+   model cutoff %             1.12     1.20     1.27     1.37           2.31
+   model HD3 dBc              -65.7    -53.9    -62.5    -50.5          -66.0
+   model_track dB             6.15     0.68     0.60     5.13           2.44
+
+At tt the filter reads 104.1 uVrms of input noise, 0.861 mW and a worst
+HD3 of -62.82 dBc from 50 to 400 mVpp (-68.6, -64.2, -62.8 and -71.8 dBc at
+50, 100, 200 and 400 mVpp). Every locked row is met at every corner, and
+hd3_corners (at most -46 dBc) is met with -51.1 dBc at ss_cold_rclow. The
+three planted faults are checked in the same run. The DAC gained six
+instances, so every mismatch sample draws anew, which is why the worst
+offset (11.9 mV) and supply rejection (58.5 dB) moved from 18.3 mV and
+54.3 dB. The trim bench reads fc(14)/fc(1) of 1.68, 1.69, 1.67, 1.78 and
+1.71 and bracketing steps of 3.9, 2.3, 6.6, 6.5 and 2.2%. ff_hot_rchigh
+still trims at code 15 (fc(14) is 988 kHz) and stands in signoff/pending.
+
+model_track is met at three corners and missed at two. At tt the transistor
+filter sits in an HD3 null at 400 mVpp (-71.8 dBc against the model's
+-65.7 dBc), which the four-term static model does not reproduce to its
+depth. At ss_cold_rclow the miss is at 100 mVpp (-66.0 against -71.1 dBc),
+where the tail line carries under 8 uV (section 2.21). The row stays in
+signoff/pending with these figures.
+
+``make crossings`` on the same design read the figures below at ss_cold_hv,
+ff_hot_lv, sf_lv, fs_lv and ff_cold_rclow (trim codes 13, 2, 7, 7 and 1,
+bracketing steps 2.7, 6.8, 3.9, 3.6 and 6.5%). Every locked row is met.
+
+.. code-block:: text
+
+   figure                     ss_cold_hv  ff_hot_lv  sf_lv   fs_lv   ff_cold_rclow
+   cutoff error %             0.14        3.14       0.94    0.90    1.47
+   HD3 400 mVpp dBc           -54.7       -62.2      -72.8   -65.2   -54.4
+   worst HD3 50-400 mVpp dBc  -54.7       -59.1      -61.7   -65.2   -54.4
+   psrr, worst of 20, dB      72.1        54.4       60.7    60.2    70.7
+   100 kHz gain dB            0.05        -0.01      -0.06   0.02    0.18
+   noise uVrms                76.5        123.1      106.0   98.3    80.2
+   power mW                   0.932       0.822      0.802   0.807   0.520
+   model_track dB             0.51        0.93       5.95    2.86    5.24
+
+The crossing HD3 rows that the review found 0.5 to 1.5 dB inside -40 dBc
+now hold -54 dBc or below, and the supply rejection at ff_hot_lv rose from
+42.5 dB (three-corner design) and 49.8 dB (section 2.18) to 54.4 dB. The
+noise and power rows apply at tt only.
+
+The ratio was chosen before the tail diode became four units (section
+2.19), and the diode moved tt's 200 mVpp point. ``python3
+design/ratio_sweep.py --ratios 0.1375,0.14`` rerun on the drawn 0.135 cells
+and the four-unit diode gave the figures below, with 0.135 from the
+sign-off above (HD3 dBc, transistors, cores extracted).
+
+.. code-block:: text
+
+   ratio   tt 400   ss_cold  ff_hot  ss_cold_rclow  ff_hot_rchigh  worst   tt sweep, code 6 / 7
+   0.1350  -71.8    -54.6    -63.1   -51.1          -63.5          -51.1   -62.8 / not run
+   0.1375  -68.2    -53.7    -64.5   -50.0          -64.2          -50.0   -63.3 / -64.3
+   0.1400  -65.7    -52.9    -66.1   -49.0          -64.8          -49.0   -63.8 / -64.8
+
+On the four-unit diode 0.135 keeps the lowest worst HD3, but tt's worst
+point at code 6 (-62.82 dBc at 200 mVpp) lies 0.18 dB short of the 1 dB
+margin inside the hd3_sweep row that the choice asks for, and 0.1375 is the
+ratio that the rule now picks (-50.0 dBc at ss_cold_rclow). Redrawing the
+cells at 0.1375 (1.925 um, off the 0.01 um drawing grid, so 1.92 or 1.93 um
+with t1 and t3 trimmed to the fit again) and signing the filter again was
+not done in this change, and the case stands in signoff/pending as the ratio
+margin. The 0.14 row agrees with the tail-line check of section 2.21 within
+0.25 dB, which checks the rescaled cells against the drawn ones.
 
 3. Design failures
 ==================
