@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from config import corner_names  # noqa: E402
 from measure import rawfile, tones  # noqa: E402
+from trim import tone_steps  # noqa: E402
 
 OUT = ROOT / "build" / "checks"
 # the drawn cores as extracted, the other cells as netlisted
@@ -384,17 +385,11 @@ def probe_harness():
 
 
 def tail_transients(raw, code=None):
-    lines = ["save v(outp) v(outn) v(xdut.vtail) v(xdut.vbias)"]
+    lines = []
     if code is not None:
         lines += [f"alter etrim{bit} gain = {(code >> bit) & 1}" for bit in range(4)]
-    for mvpp, peak in TAIL_TONES.items():
-        lines += [
-            f"alter @vsigp[sin] = [ 0.9 {peak:g} 100k ]",
-            f"alter @vsign[sin] = [ 0.9 {-peak:g} 100k ]",
-            "tran 10n 50u 0 10n",
-            f"write {raw(mvpp)} v(outp) v(outn) v(xdut.vtail) v(xdut.vbias)",
-        ]
-    return lines
+    return lines + tone_steps(TAIL_TONES, 100e3, raw,
+                              "v(outp) v(outn) v(xdut.vtail) v(xdut.vbias)")
 
 
 def tail_figures(raw):

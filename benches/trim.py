@@ -46,15 +46,15 @@ def with_sine(lines, peak, freq):
     return result
 
 
-def tone_steps(peaks, freq, raw):
+def tone_steps(peaks, freq, raw, vectors="v(outp) v(outn)"):
     """One transient a tone, its peak a side set by alter; raw(label) names each file."""
-    lines = ["save v(outp) v(outn)"]
+    lines = [f"save {vectors}"]
     for label, peak in peaks.items():
         lines += [
             f"alter @vsigp[sin] = [ 0.9 {peak:g} {freq:g} ]",
             f"alter @vsign[sin] = [ 0.9 {-peak:g} {freq:g} ]",
             "tran 10n 50u 0 10n",
-            f"write {raw(label)} v(outp) v(outn)",
+            f"write {raw(label)} {vectors}",
         ]
     return lines
 

@@ -2116,6 +2116,11 @@ depth. At ss_cold_rclow the miss is at 100 mVpp (-66.0 against -71.1 dBc),
 where the tail line carries under 8 uV (section 2.21). The row stays in
 signoff/pending with these figures.
 
+``python3 benches/filter_checks.py tail --corner tt`` on the final design
+reads 78.9 uV of 2f ripple on vtail at 400 mVpp and HD3 of -71.83 dBc with
+the DAC against -71.38 dBc with the lines held, so the line no longer sets
+tt's figure.
+
 ``make crossings`` on the same design read the figures below at ss_cold_hv,
 ff_hot_lv, sf_lv, fs_lv and ff_cold_rclow (trim codes 13, 2, 7, 7 and 1,
 bracketing steps 2.7, 6.8, 3.9, 3.6 and 6.5%). Every locked row is met.
