@@ -586,8 +586,10 @@ The curves below are drawn by ``make figures`` (design/figures.py) and
 its footer.
 The response, trim, noise and spectrum curves were drawn by ``make
 figures`` on this design at the five corners, with the three cores
-extracted and the bias and DAC as schematics. The HD3 plot and the model
-spectrum of section 10.2 come from ``make records``.
+extracted and the bias and DAC as schematics. The model spectrum of section 10.2
+comes from ``make records`` on this design. The HD3 plot below was drawn by
+``make records`` on the earlier three-corner design and has not been
+redrawn (section 10.2).
 
 The magnitude response at each corner, at its trimmed code at 27 C, follows
 the ideal 1 dB Chebyshev ladder.
@@ -1124,8 +1126,103 @@ cores at a ratio of 0.14). model_track stays in signoff/pending.
 10.2 Long records
 -----------------
 
-``make records`` (benches/records.py) had not finished when this section
-was written, and its figures are not given here.
+``make records`` (benches/records.py) runs long records on the model ladder
+fitted at each corner (the cards of section 10.1) and on the transistor
+filter at each corner. Its model records finished on this design. Its
+transistor records (THD from 50 to 1200 mVpp on the transistor filter) and
+the dynamic range against the 10-bit ADC, which rests on them, had not
+finished when this datasheet was closed, so no transistor THD over
+amplitude and no dynamic range of this design is given here. The HD3 plot
+of section 6 is the one drawn on the earlier three-corner design and will
+be replaced by that run.
+
+The table gives the model ladder's THD (harmonics 2 to 9) in dBc at
+100 kHz against the input amplitude at the five corners (``make records``,
+model fitted from the extracted cores). The model's static terms are fitted
+for abs(vd) up to 0.25 V, which the input cores reach at 500 mVpp, so the
+model is extrapolated above that, and only transistor records should be
+used there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (mVpp)
+     - 50
+     - 100
+     - 200
+     - 300
+     - 400
+     - 500
+     - 600
+     - 800
+   * - tt
+     - -67.5
+     - -63.2
+     - -61.2
+     - -62.3
+     - -60.9
+     - -56.9
+     - -54.3
+     - -52.3
+   * - ss_cold
+     - -71.4
+     - -68.6
+     - -69.4
+     - -60.3
+     - -53.8
+     - -50.1
+     - -48.4
+     - -47.6
+   * - ff_hot
+     - -65.5
+     - -60.7
+     - -57.4
+     - -57.2
+     - -58.1
+     - -58.2
+     - -56.4
+     - -53.8
+   * - ss_cold_rclow
+     - -72.9
+     - -70.1
+     - -69.4
+     - -58.1
+     - -50.3
+     - -44.7
+     - -40.2
+     - -32.6
+   * - ff_hot_rchigh
+     - -69.7
+     - -64.8
+     - -61.5
+     - -61.2
+     - -61.8
+     - -60.9
+     - -57.9
+     - -53.4
+
+The model's HD3 at tt is -67.9, -63.7, -62.6, -67.4 and -65.7 dBc from 50
+to 400 mVpp. The model's THD first misses the 10-bit ADC's ideal SQNR of
+61.96 dB at 100 mVpp at ff_hot, at 200 mVpp at tt and ff_hot_rchigh, and at
+300 mVpp at ss_cold and ss_cold_rclow. Where the model and the transistors
+part (section 10.1), the transistor figure holds.
+
+The kink that sets the distortion below 400 mVpp belongs to the kit's BSIM4
+model of the triode devices. The source-referenced nfet_01v8_lvt model has
+a conductance corner where a device conducts through Vds = 0, so the
+core's HD3 grows by about 6 dB for each doubling of the amplitude, where a
+cubic would give 12 dB. No model that passes the Gummel symmetry test is
+available to this project, so what silicon does below 400 mVpp is not
+simulated here.
+
+A 65536-point coherent record of the model ladder at tt (10 MHz, 653
+cycles of 99.64 kHz, no window) puts the tone in one bin. HD3 is
+-63.72 dBc at 100 mVpp and -65.70 dBc at 400 mVpp, and THD -63.20 and
+-60.92 dBc. The floor, -92.4 and -80.2 dBc summed over every other bin, is
+set by the kink term's odd harmonics above the ninth, the eleventh the
+largest (model, ``make records``).
+
+.. image:: figures/model_spectrum.png
 
 11. Layout
 ==========
@@ -1293,4 +1390,106 @@ grounded MIM, 57,038 um2 of MIM in all (``make fit``), against a target of
 12. Verification status
 =======================
 
-This section is completed from the final runs below.
+CI runs ``bash .ci/run``, which installs the Python packages and runs
+``make test``: pytest and ``signoff run`` on signoff/core.toml and
+signoff/filter.toml. The status below comes from the final runs of the two
+sign-offs, each run on its own on this design, not from one run of ``bash
+.ci/run``. pytest was not part of these runs (it collects 190 cases).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Verdict
+     - Checks
+   * - ``signoff run signoff/core.toml``
+     - SIGNOFF PASS
+     - lock 2 of 2, DRC 3 of 3, LVS 3 of 3, extraction 3 of 3, spec 2 of
+       2, faults 1 of 1, in 50 s
+   * - ``signoff run signoff/filter.toml``
+     - SIGNOFF OPEN
+     - lock 2 of 2, spec 18 of 19 items (model_track missed), faults 3 of
+       3, in 72 min
+
+signoff/filter.toml is open on the own row model_track alone, which stands
+in signoff/pending. Every locked row is met at the five corners.
+
+The planted faults below are each applied to a copy of the project and must
+fail the named item. The filter's figures come from the faults check of the
+final ``signoff run signoff/filter.toml`` (transistors with the patched,
+extracted cores, and the model fitted from them), and the layout fault's
+from ``signoff run signoff/core.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Fails
+     - Caught by
+   * - start-up device's drain disconnected (tests/faults/startup_drain_open.patch)
+     - startup
+     - the 100 kHz gain out of its window at every corner, -96.3, -131.2,
+       -73.2, -128.0 and -77.5 dB at tt, ss_cold, ff_hot, ss_cold_rclow and
+       ff_hot_rchigh
+   * - triode devices in series in all three cells, schematic and layout
+       (tests/faults/series_triode.patch)
+     - hd3
+     - -27.5 dBc at ss_cold, every corner trimming at code 15 (tt -48.3,
+       ff_hot -46.8, ss_cold_rclow -46.2, ff_hot_rchigh -43.6 dBc)
+   * - the same
+     - model_hd3
+     - -26.9, -43.4 and -43.6 dBc at ss_cold, ff_hot and ff_hot_rchigh
+       (tt -46.6, ss_cold_rclow -49.3 dBc)
+   * - one triode gate of kgf_core drawn to the wrong input
+       (tests/faults/triode_gate_layout.patch)
+     - core LVS
+     - 7 lvt nfets in the layout against 8 in the schematic
+
+The series wiring lowers G, so the trim search stops at code 15 with
+the cutoff between 287 and 446 kHz, and its HD3 is caught at ss_cold alone.
+
+signoff/pending, which CI prints, holds the items below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Reason
+   * - model_track (own row)
+     - 6.15 dB at tt and 5.13 dB at ss_cold_rclow against 3 dB, met at
+       the other three corners; 5.95 dB at sf_lv and 5.24 dB at
+       ff_cold_rclow
+     - the four-term static model has no term for the depth of the
+       transistor filter's HD3 nulls, and the four-unit tail diode does not
+       act at 100 mVpp (section 10.1)
+   * - ratio_margin
+     - hd3_sweep at tt -62.82 dBc, inside -62 dBc but 0.18 dB short of the
+       1 dB margin of the ratio's rule
+     - the ratio was chosen with the one-unit tail diode, and the rerun on
+       the four-unit diode picks 0.1375, at which the cells are not redrawn
+       (section 5)
+   * - noise_target (stretch)
+     - 104.1 uVrms against 80 uVrms at tt
+     - the tails' flicker noise and the loads keep the core's noise factor
+       near 11 against 8, and the ratio of 0.135 lowers G by 2.5%
+   * - mim_area
+     - 57,038 um2 against a 30,000 um2 target
+     - the grounded MIM (28, 14 and 8 pF a side) that the CMFB margin needs
+       with the 27 x 1.5/1.5 loads
+   * - cmfb_target
+     - 59.2 deg at ff_hot against the plan's 60 deg (the locked 50 deg is
+       met at every corner)
+     - the loads drawn in two rows carry more wiring on cmi than the
+       schematics on which the grounded MIM was sized
+   * - trim_window
+     - ff_hot_rchigh trims at code 15, outside codes 1 to 14
+     - the spread of the cutoff at one code between ss_cold_rclow and
+       ff_hot_rchigh uses up fc(14)/fc(1) of 1.67 to 1.78 (section 7)
+   * - bias_startup, dac_monotonic
+     - not built
+     - locked rows of the drawn bias and DAC, which are not drawn yet
+   * - ladder_pass, macro_pass
+     - not built
+     - locked rows of the drawn ladder and of the macro with its LEF, which
+       are not drawn yet
