@@ -592,7 +592,9 @@ comes from ``make records`` on this design. The HD3 plot below was drawn by
 redrawn (section 10.2).
 
 The magnitude response at each corner, at its trimmed code at 27 C, follows
-the ideal 1 dB Chebyshev ladder.
+the ideal 1 dB Chebyshev ladder. The cutoffs are 983.9 kHz at tt (code 6),
+989.1 kHz at ss_cold (code 14), 999.4 kHz at ff_hot (code 1), 974.4 kHz at
+ss_cold_rclow (code 1) and 1009.7 kHz at ff_hot_rchigh (code 15).
 
 .. image:: figures/response.png
 
@@ -602,8 +604,8 @@ design.
 
 .. image:: figures/trim_codes.png
 
-The HD3 and THD against input amplitude at 100 kHz are plotted below. The
-lines are the model ladder fitted at each corner, dashed where the cores
+The HD3 and THD of the earlier design against input amplitude at 100 kHz
+are plotted below. The lines are the model ladder fitted at each corner, dashed where the cores
 pass the model's fit span, and the points are the transistor filter run
 from the hd3 bench's deck with only the source amplitude changed. The
 dotted line is the 10-bit ADC's ideal SQNR of 61.96 dB. Section 10.2 gives
@@ -612,13 +614,16 @@ the values.
 .. image:: figures/hd3_amplitude.png
 
 The input-referred noise density at tt comes from .noise on the transistor
-filter with the 1 kOhm sources included. The density rises towards 10 kHz
-with the flicker noise, and again near the band edge.
+filter with the 1 kOhm sources included, at code 6. The density rises
+towards 10 kHz with the flicker noise, and again near the band edge. It
+integrates to 103.1 uVrms from 10 kHz to 1 MHz, against 104.05 uVrms from
+the noise bench.
 
 .. image:: figures/noise_density.png
 
 The output spectrum at tt for 400 mVpp at 100 kHz is taken from the hd3
-bench's record, over its last 3 periods with a rectangular window.
+bench's record, over its last 3 periods with a rectangular window. The
+fundamental is 201.7 mV peak and HD3 is -71.8 dBc, the null of section 5.
 
 .. image:: figures/spectrum.png
 
