@@ -2165,6 +2165,36 @@ not done in this change, and the case stands in signoff/pending as the ratio
 margin. The 0.14 row agrees with the tail-line check of section 2.21 within
 0.25 dB, which checks the rescaled cells against the drawn ones.
 
+``make records`` on the final design (3304 s, three runs at a time) gives
+the transistor filter's HD3 and THD in dBc at 100 kHz against amplitude,
+from the hd3 bench's deck with only the source amplitude changed, at each
+corner's trimmed code.
+
+.. code-block:: text
+
+   mVpp   tt (HD3 / THD)    ss_cold           ff_hot            ss_cold_rclow     ff_hot_rchigh
+     50      -68.5 /  -68.2    -72.2 /  -71.7    -66.1 /  -65.8    -68.8 /  -68.4    -70.0 /  -69.7
+    100      -64.2 /  -63.7    -69.5 /  -68.6    -61.4 /  -60.9    -66.0 /  -65.1    -65.2 /  -64.8
+    200      -62.8 /  -61.6    -84.5 /  -70.0    -58.4 /  -57.6    -78.4 /  -66.3    -62.1 /  -61.4
+    300      -68.2 /  -62.9    -62.3 /  -61.1    -59.0 /  -57.3    -59.2 /  -58.0    -62.1 /  -60.7
+    400      -71.8 /  -62.4    -54.6 /  -54.4    -63.1 /  -58.5    -51.1 /  -50.8    -63.5 /  -60.9
+    500      -60.4 /  -58.5    -50.6 /  -50.5    -71.7 /  -59.3    -45.0 /  -44.8    -62.6 /  -59.8
+    600      -56.6 /  -55.9    -46.7 /  -46.6    -64.3 /  -58.6    -38.2 /  -37.7    -58.6 /  -57.2
+    800      -48.7 /  -48.2    -35.0 /  -34.1    -56.1 /  -55.1    -25.2 /  -24.0    -52.5 /  -52.2
+
+The dynamic range against the 10-bit ADC (the largest input whose THD
+meets -61.96 dBc, in rms over the input noise from 10 kHz to 1 MHz) reads
+55.5, 62.4, 47.7, 60.5 and 54.4 dB on the transistors at tt, ss_cold,
+ff_hot, ss_cold_rclow and ff_hot_rchigh, with largest inputs of 176, 289,
+87, 247 and 178 mVpp. At tt the range fell from 62.8 dB (section 2.14.4),
+because THD at 200 mVpp reads -61.56 dBc, 0.4 dB over the limit, after the
+ratio and the tail diode moved that point. The plan's 62 dB at tt stands in
+signoff/pending beside the ratio margin. The model ladder follows the
+transistors' THD within 1.7 dB up to 500 mVpp at every corner except
+ss_cold_rclow at 50 to 200 mVpp (3.0 to 5.0 dB low), the model_track miss.
+
+.. image:: figures/hd3_amplitude.png
+
 3. Design failures
 ==================
 
