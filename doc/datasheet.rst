@@ -587,9 +587,7 @@ its footer.
 The response, trim, noise and spectrum curves were drawn by ``make
 figures`` on this design at the five corners, with the three cores
 extracted and the bias and DAC as schematics. The model spectrum of section 10.2
-comes from ``make records`` on this design. The HD3 plot below was drawn by
-``make records`` on the earlier three-corner design and has not been
-redrawn (section 10.2).
+and the HD3 plot below come from ``make records`` on this design.
 
 The magnitude response at each corner, at its trimmed code at 27 C, follows
 the ideal 1 dB Chebyshev ladder. The cutoffs are 983.9 kHz at tt (code 6),
@@ -604,8 +602,8 @@ design.
 
 .. image:: figures/trim_codes.png
 
-The HD3 and THD of the earlier design against input amplitude at 100 kHz
-are plotted below. The lines are the model ladder fitted at each corner, dashed where the cores
+The HD3 and THD against input amplitude at 100 kHz are plotted below for
+the five corners (``make records``). The lines are the model ladder fitted at each corner, dashed where the cores
 pass the model's fit span, and the points are the transistor filter run
 from the hd3 bench's deck with only the source amplitude changed. The
 dotted line is the 10-bit ADC's ideal SQNR of 61.96 dB. Section 10.2 gives
@@ -1133,13 +1131,64 @@ cores at a ratio of 0.14). model_track stays in signoff/pending.
 
 ``make records`` (benches/records.py) runs long records on the model ladder
 fitted at each corner (the cards of section 10.1) and on the transistor
-filter at each corner. Its model records finished on this design. Its
-transistor records (THD from 50 to 1200 mVpp on the transistor filter) and
-the dynamic range against the 10-bit ADC, which rests on them, had not
-finished when this datasheet was closed, so no transistor THD over
-amplitude and no dynamic range of this design is given here. The HD3 plot
-of section 6 is the one drawn on the earlier three-corner design and will
-be replaced by that run.
+filter at each corner. The transistor points come from the hd3 bench's
+deck with only the source amplitude changed, at each corner's trimmed code
+(``make records``, 3304 s, cores extracted). The table gives the transistor
+filter's HD3 and THD in dBc at 100 kHz.
+
+.. code-block:: text
+
+   mVpp   tt (HD3 / THD)    ss_cold           ff_hot            ss_cold_rclow     ff_hot_rchigh
+     50      -68.5 /  -68.2    -72.2 /  -71.7    -66.1 /  -65.8    -68.8 /  -68.4    -70.0 /  -69.7
+    100      -64.2 /  -63.7    -69.5 /  -68.6    -61.4 /  -60.9    -66.0 /  -65.1    -65.2 /  -64.8
+    200      -62.8 /  -61.6    -84.5 /  -70.0    -58.4 /  -57.6    -78.4 /  -66.3    -62.1 /  -61.4
+    300      -68.2 /  -62.9    -62.3 /  -61.1    -59.0 /  -57.3    -59.2 /  -58.0    -62.1 /  -60.7
+    400      -71.8 /  -62.4    -54.6 /  -54.4    -63.1 /  -58.5    -51.1 /  -50.8    -63.5 /  -60.9
+    500      -60.4 /  -58.5    -50.6 /  -50.5    -71.7 /  -59.3    -45.0 /  -44.8    -62.6 /  -59.8
+    600      -56.6 /  -55.9    -46.7 /  -46.6    -64.3 /  -58.6    -38.2 /  -37.7    -58.6 /  -57.2
+    800      -48.7 /  -48.2    -35.0 /  -34.1    -56.1 /  -55.1    -25.2 /  -24.0    -52.5 /  -52.2
+
+The dynamic range against the 10-bit ADC is the largest input whose THD
+meets -61.96 dBc, in rms, over the input noise from 10 kHz to 1 MHz. The
+table gives it on the transistors and on the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_rclow
+     - ff_hot_rchigh
+   * - largest input, transistors (mVpp)
+     - 176
+     - 289
+     - 87
+     - 247
+     - 178
+   * - input noise (uVrms)
+     - 104.1
+     - 77.2
+     - 126.5
+     - 82.5
+     - 120.6
+   * - range, transistors (dB)
+     - 55.5
+     - 62.4
+     - 47.7
+     - 60.5
+     - 54.4
+   * - range, model (dB)
+     - 54.3
+     - 62.1
+     - 47.3
+     - 61.0
+     - 54.5
+
+At tt the range misses the plan's 62 dB, because THD at 200 mVpp reads
+-61.56 dBc, 0.4 dB over the limit. The earlier design read 62.8 dB there.
+The miss stands in signoff/pending beside the ratio margin.
 
 The table gives the model ladder's THD (harmonics 2 to 9) in dBc at
 100 kHz against the input amplitude at the five corners (``make records``,
@@ -1474,6 +1523,10 @@ signoff/pending, which CI prints, holds the items below.
      - the ratio was chosen with the one-unit tail diode, and the rerun on
        the four-unit diode picks 0.1375, at which the cells are not redrawn
        (section 5)
+   * - dynamic_range
+     - 55.5 dB at tt against the plan's 62 dB on the transistors
+     - THD at 200 mVpp reads -61.56 dBc, 0.4 dB over the 10-bit SQNR, after
+       the ratio of 0.135 and the four-unit tail diode (section 10.2)
    * - noise_target (stretch)
      - 104.1 uVrms against 80 uVrms at tt
      - the tails' flicker noise and the loads keep the core's noise factor
