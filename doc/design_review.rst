@@ -389,7 +389,9 @@ corners, the supply path and the tail line).
        filter at the five corners for the lowest worst HD3 at 400 mVpp
        (-50.7 against -48.7 dBc at 0.14) that keeps tt at -63 dBc or below
        from 50 to 400 mVpp at codes 6 and 7. The three cells are redrawn
-       at that ratio (design notes, section 2.19).
+       at that ratio (design notes, section 2.19). With the four-unit tail
+       diode that came after it the rule picks 0.1375, which is listed in
+       signoff/pending with the dynamic range at tt (section 2.22).
      - ``python3 design/ratio_sweep.py`` (build/ratio/sweep.txt); hd3,
        hd3_corners and hd3_sweep in ``signoff run signoff/filter.toml``;
        ``make crossings``.
@@ -423,9 +425,14 @@ corners, the supply path and the tail line).
    * - 4.6
      - minor
      - The shared tail line carries every source node's 2f ripple.
-     - Left to the second part of the work.
-     - Not yet covered. model_track stands in signoff/pending with its
-       figures.
+     - Measured at the five corners: with the DAC's one-unit diode the
+       ripple moved HD3 at 400 mVpp by 1.0 to 6.8 dB against held lines.
+       The vtail diode is now four tail units, which cuts the ripple by
+       about 2.5 times, and HD3 follows the held-line figure within 1.5 dB
+       (design notes, section 2.21).
+     - The step tail of ``make checks``; model_track at the five corners,
+       its fourth recorded attempt, in ``signoff run signoff/filter.toml``
+       (met at three corners, listed in signoff/pending).
    * - 4.7
      - critical
      - go/G rose to 5.7% at ff_hot_rchigh against 3.7 to 3.9% elsewhere,

@@ -94,6 +94,7 @@ signoff/filter.toml signs SIGNOFF OPEN on the own row model_track alone,
 which stands in signoff/pending; every locked row is met at the five
 corners, hd3_corners is met, and the three planted faults fail by value.
 signoff/pending also lists the ratio margin on the four-unit diode, the
+dynamic range against the 10-bit ADC at tt (55.5 dB against 62 dB), the
 missed stretch noise target, the ladder's MIM area (57,038 um2 against
 30,000), the CMFB target of 60 deg (59.2 deg at ff_hot), the trim window at
 ff_hot_rchigh and the drawn blocks not built yet.
