@@ -63,7 +63,7 @@ def drawn_ratio(sizes):
     return (fingers * width / length) / (pair_fingers * pair_width / pair_length)
 
 
-def scaled_core(cell, source, width, factor):
+def scaled_core(source, width, factor):
     """Extracted core with its triode devices (and their dummies) widened by factor."""
     pattern = re.compile(rf"^(X\S+ .*sky130_fd_pr__nfet_01v8_lvt .* w=){width:g}( l=4(?:\s|$))",
                          re.M)
@@ -85,7 +85,7 @@ class Ratio:
         texts, self.counts = [], {}
         for cell in CELLS:
             _, width, _ = sizes["triode", cell]
-            text, count = scaled_core(cell, ROOT / "build" / "extracted" / f"{cell}.spice",
+            text, count = scaled_core(ROOT / "build" / "extracted" / f"{cell}.spice",
                                       width, factor)
             path = self.folder / f"{cell}.spice"
             path.write_text(text)
@@ -187,8 +187,8 @@ def main():
     for item in ratios:
         errors[item.ratio] = item.fit()
         print(f"ratio {item.ratio}: fitted, Gt/G off the fit {errors[item.ratio]}", flush=True)
-        submit(item, (item.ratio, "tt", 6), table["tt"], 6, LEVELS_MVPP, "code6")
-        submit(item, (item.ratio, "tt", 7), table["tt"], 7, LEVELS_MVPP, "code7")
+        for code in HELD_CODES:
+            submit(item, (item.ratio, "tt", code), table["tt"], code, LEVELS_MVPP, f"code{code}")
         submit(item, (item.ratio, LOWEST_OVERDRIVE, None), table[LOWEST_OVERDRIVE], None,
                LEVELS_MVPP, "trimmed")
         for name in table:
@@ -216,7 +216,7 @@ def main():
         worst = f"{max(values):9.1f}" if len(values) == len(table) else "   failed"
         lines.append(f"{item.ratio:<8.4f}" + "".join(cells) + worst)
     for label, key in ((f"{LOWEST_OVERDRIVE}, trimmed code", (LOWEST_OVERDRIVE, None)),
-                       ("tt, code held at 6", ("tt", 6)), ("tt, code held at 7", ("tt", 7))):
+                       *((f"tt, code held at {code}", ("tt", code)) for code in HELD_CODES)):
         lines += ["", f"HD3 from 50 to 400 mVpp, {label}",
                   "ratio   " + "".join(f"{level:>8}" for level in LEVELS_MVPP) + "   worst  code"]
         for item in ratios:
