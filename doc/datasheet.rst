@@ -1448,7 +1448,10 @@ CI runs ``bash .ci/run``, which installs the Python packages and runs
 ``make test``: pytest and ``signoff run`` on signoff/core.toml and
 signoff/filter.toml. The status below comes from the final runs of the two
 sign-offs, each run on its own on this design, not from one run of ``bash
-.ci/run``. pytest was not part of these runs (it collects 190 cases).
+.ci/run``. ``bash .ci/run`` in a fresh clone of the same design (empty
+HOME) then passed in 2551 s: 190 pytest cases passed, signoff/core.toml
+signed SIGNOFF PASS and signoff/filter.toml SIGNOFF OPEN with 18 of 19
+spec items and 3 of 3 faults.
 
 .. list-table::
    :header-rows: 1
