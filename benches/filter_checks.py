@@ -30,12 +30,20 @@ CELLS = ("build/extracted/kgf_core.spice", "build/extracted/kgf_core_t1.spice",
          "build/netlist/kgf_trim_dac.spice")
 
 
-def run(name, corner, body, harness=None):
-    header = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner],
-                            check=True, capture_output=True, text=True).stdout
+def corner_header(corner):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner],
+                          check=True, capture_output=True, text=True).stdout
+
+
+def need_cells():
     missing = [cell for cell in CELLS if not (ROOT / cell).is_file()]
     if missing:
         raise SystemExit(f"filter_checks.py: {', '.join(missing)} missing, run `make fit` first")
+
+
+def run(name, corner, body, harness=None):
+    header = corner_header(corner)
+    need_cells()
     includes = "\n".join(f".include {ROOT}/{cell}" for cell in CELLS)
     if harness is None:
         harness = f".include {ROOT}/benches/include/harness.inc"
@@ -222,9 +230,7 @@ def variant_netlist(matched):
                       patched("benches/include/harness.inc", harness)))
 
 
-def supply_rejection(folder, corner, seed, label, matched, analysis, differential=0.0):
-    header = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner],
-                            check=True, capture_output=True, text=True).stdout
+def supply_rejection(folder, header, corner, seed, label, matched, analysis, differential=0.0):
     switch = "0" if ("mismatch", "off") in matched else "1"
     header = header.replace(".param MC_MM_SWITCH=0", f".param MC_MM_SWITCH={switch}")
     header = re.sub(r"\.include \S+/continuous/models_(fet|capacitors|resistors)\.spice",
@@ -317,17 +323,16 @@ def psrr_variants():
 
 
 def psrr_path(corner, seed=20, analysis="ac", jobs=2):
-    missing = [cell for cell in CELLS if not (ROOT / cell).is_file()]
-    if missing:
-        raise SystemExit(f"filter_checks.py: {', '.join(missing)} missing, run `make fit` first")
+    need_cells()
+    header = corner_header(corner)
     folder = OUT / "psrr_path"
     folder.mkdir(parents=True, exist_ok=True)
     scaled_models(folder)
     tagged_cells(folder)
     variants = psrr_variants()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda item: supply_rejection(folder, corner, seed, item[0], item[1],
-                                                              analysis, item[2]), variants))
+        results = list(pool.map(lambda item: supply_rejection(folder, header, corner, seed, item[0],
+                                                              item[1], analysis, item[2]), variants))
 
     # A part's share is the output phasor it removes, over the sample's.
     sample = results[0][0]
