@@ -94,6 +94,7 @@ class Ratio:
         self.cores = texts
         self.params = self.folder / "kgf_ladder_params.spice"
         self.fit_log = self.folder / "fit.log"
+        self.harness = self.write_harness()
 
     def fit(self):
         result = subprocess.run(
@@ -107,7 +108,7 @@ class Ratio:
             raise SystemExit(f"ratio_sweep.py: fit failed at ratio {self.ratio}, see {self.fit_log}")
         return re.findall(r"^(t[13]): measured Gt/G ([-+0-9.]+) %", result.stdout, re.M)
 
-    def harness(self):
+    def write_harness(self):
         text = (ROOT / "benches" / "include" / "harness.inc").read_text()
         text, count = re.subn(r"^\.include spice/kgf_ladder_params\.spice$",
                               f".include {self.params}", text, flags=re.M)
@@ -121,7 +122,7 @@ class Ratio:
         lines = [f"* ratio sweep: triode ratio {self.ratio}, {corner['name']}, {label}",
                  corners_of.header(corner).rstrip("\n")]
         lines += [f".include {path}" for path in (*self.cores, *(ROOT / cell for cell in SUPPORT))]
-        lines.append(f".include {self.harness()}")
+        lines.append(f".include {self.harness}")
         if code is None:
             lines.append(".include benches/include/trim_search.inc")
         lines += ["vdd vdd 0 {vdd}", "vsigp sigp 0 dc 0.9 ac 0.5", "vsign sign 0 dc 0.9 ac -0.5"]
