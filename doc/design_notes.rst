@@ -2560,3 +2560,16 @@ bench (benches/blocks/dac_code.sp) and the fit's core bench
 (benches/core_fit.sp) read the unit current of xmntail and xmptail by name.
 MPTAIL and MNTAIL were kept as single instances beside the arrays
 MPTAILPAR[2:0] and MNTAILPAR[2:0], so both benches still read one unit.
+
+3.34 Triode ratio chosen before the tail line changed
+-----------------------------------------------------
+
+The ratio of 0.135 was taken from a sweep on the DAC with a one-unit tail
+diode (section 2.19), while the tail line was being decoupled in parallel
+(section 2.21). The four-unit diode moved tt's 200 mVpp point from -63.3
+to -62.8 dBc, so the chosen ratio misses the 1 dB margin inside hd3_sweep
+that the rule asks for, and THD there crossed the 10-bit ADC's -61.96 dBc,
+which cut the dynamic range at tt from 62.8 to 55.5 dB. The sweep rerun on
+the four-unit diode picks 0.1375 (section 2.22). The redraw at that ratio
+is left open in signoff/pending, and a sweep that picks a device size must
+be run again after any change of the circuit around it.
