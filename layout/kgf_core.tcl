@@ -19,7 +19,7 @@ set sizes {
     load    pfet_01v8_lvt  pfetlvt  bottom   27x1.5/1.5 36x1.47/1.5  11x1.52/1.5
     diode   pfet_01v8_lvt  pfetlvt  bottom   3x1.5/1.5  4x1.47/1.5   1x1.86/1.5
     input   nfet_01v8_lvt  nfetlvt  bottom   2x3.5/1    2x4.57/1     2x1.45/1
-    triode  nfet_01v8_lvt  nfetlvt  top      2x1.89/4   2x2.46/4     1x1.42/4
+    triode  nfet_01v8_lvt  nfetlvt  top      2x1.93/4   2x2.51/4     1x1.45/4
     tail    nfet_01v8      nfet     top      9x16/4     12x15.68/4   4x14.94/4
     senseA  nfet_01v8_lvt  nfetlvt  top      1x1/2      1x1.31/2     1x0.42/2
     senseB  nfet_01v8_lvt  nfetlvt  bottom   1x1/2      1x1.31/2     1x0.42/2

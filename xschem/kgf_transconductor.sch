@@ -7,10 +7,12 @@ E {}
 T {kgf_transconductor.sch : Krummenacher-Joehl degenerated transconductor} -420 -560 0 0 0.4 0.4 {}
 T {input pair, two units a side for a common-centroid layout} -60 -120 0 0 0.25 0.25 {}
 T {W/L 7/1 a side: Vov near 0.15 V at 27 uA, which the triode devices share} -60 -95 0 0 0.2 0.2 {}
-T {triode devices in parallel between the sources, two 1.89/4 fingers per input} -60 200 0 0 0.25 0.25 {}
-T {(W/L)t / (W/L)in = 0.135 gives the lowest worst filter HD3 at 400 mVpp over the five corners
-that keeps HD3 at tt under -63 dBc from 50 to 400 mVpp at codes 6 and 7. L = 4 halves the kit model's conductance corner at Vds = 0 against L = 2 at
-the same W/L, and 1.89 um fingers keep the triode's threshold near the pair's over process} -60 225 0 0 0.2 0.2 {}
+T {triode devices in parallel between the sources, two 1.93/4 fingers per input} -60 200 0 0 0.25 0.25 {}
+T {(W/L)t / (W/L)in = 0.1375 gives the lowest worst filter HD3 at 400 mVpp over the five corners
+that keeps HD3 at tt under -63 dBc from 50 to 400 mVpp at codes 6 and 7 (1.925 um, drawn
+at 1.93 on the 0.01 um grid). L = 4 halves the kit model's conductance corner at Vds = 0
+against L = 2 at the same W/L, and 1.93 um fingers keep the triode's threshold near the
+pair's over process} -60 225 0 0 0.2 0.2 {}
 T {tails: 9 fingers of the DAC's 16/4 unit. L = 4 quarters their flicker noise, the largest
 share of the core's, and W/L = 4 keeps 50 mV over Vdsat at ss_cold} 380 200 0 0 0.2 0.2 {}
 T {loads: 27 fingers of 1.5/1.5 lvt, sized at ff_hot_rchigh's 37 uA and 1.62 V, where
@@ -45,22 +47,22 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=s2}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 300 0 0 {name=M3A L=4 W=1.89 nf=1 mult=1 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 300 0 0 {name=M3A L=4 W=1.93 nf=1 mult=1 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 270 0 0 {name=lt17 lab=s1}
 C {devices/lab_pin.sym} -120 300 0 0 {name=lt18 lab=inp}
 C {devices/lab_pin.sym} -80 330 0 0 {name=lt19 lab=s2}
 C {devices/lab_pin.sym} -80 300 0 0 {name=lt20 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3B L=4 W=1.89 nf=1 mult=1 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3B L=4 W=1.93 nf=1 mult=1 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=lt21 lab=s1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=lt22 lab=inp}
 C {devices/lab_pin.sym} 20 330 0 0 {name=lt23 lab=s2}
 C {devices/lab_pin.sym} 20 300 0 0 {name=lt24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=M4A L=4 W=1.89 nf=1 mult=1 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=M4A L=4 W=1.93 nf=1 mult=1 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 0 {name=lt25 lab=s2}
 C {devices/lab_pin.sym} 80 300 0 0 {name=lt26 lab=inn}
 C {devices/lab_pin.sym} 120 330 0 0 {name=lt27 lab=s1}
 C {devices/lab_pin.sym} 120 300 0 0 {name=lt28 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M4B L=4 W=1.89 nf=1 mult=1 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M4B L=4 W=1.93 nf=1 mult=1 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=lt29 lab=s2}
 C {devices/lab_pin.sym} 180 300 0 0 {name=lt30 lab=inn}
 C {devices/lab_pin.sym} 220 330 0 0 {name=lt31 lab=s1}

@@ -10,7 +10,7 @@ T {every device of kgf_transconductor scaled to Gt1/G = 1.308 at its length, so 
 at the signal core's current density, overdrive and G-I law on the signal tail line.
 Widths are 1.306 of the core's, set from its own extracted G against the ladder fit} -420 -520 0 0 0.2 0.2 {}
 T {input pair: two units a side of 4.57/1, for the same common centroid} -60 -120 0 0 0.25 0.25 {}
-T {triode devices: two 2.46/4 fingers per input, the core's ratio and length,
+T {triode devices: two 2.51/4 fingers per input, the core's ratio and length,
 the width trimmed to the fitted Gt1/G} -60 200 0 0 0.25 0.25 {}
 T {tails: 12 fingers of 15.68/4, the nearest finger count to 9 x 1.306 of the
 16/4 unit, the finger width trimmed to the ratio} 380 200 0 0 0.2 0.2 {}
@@ -44,22 +44,22 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=s2}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 300 0 0 {name=M3A L=4 W=2.46 nf=1 mult=1 ad=0.7134 as=0.7134 pd=5.5 ps=5.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 300 0 0 {name=M3A L=4 W=2.51 nf=1 mult=1 ad=0.7279 as=0.7279 pd=5.6 ps=5.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 270 0 0 {name=lt17 lab=s1}
 C {devices/lab_pin.sym} -120 300 0 0 {name=lt18 lab=inp}
 C {devices/lab_pin.sym} -80 330 0 0 {name=lt19 lab=s2}
 C {devices/lab_pin.sym} -80 300 0 0 {name=lt20 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3B L=4 W=2.46 nf=1 mult=1 ad=0.7134 as=0.7134 pd=5.5 ps=5.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M3B L=4 W=2.51 nf=1 mult=1 ad=0.7279 as=0.7279 pd=5.6 ps=5.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=lt21 lab=s1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=lt22 lab=inp}
 C {devices/lab_pin.sym} 20 330 0 0 {name=lt23 lab=s2}
 C {devices/lab_pin.sym} 20 300 0 0 {name=lt24 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=M4A L=4 W=2.46 nf=1 mult=1 ad=0.7134 as=0.7134 pd=5.5 ps=5.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=M4A L=4 W=2.51 nf=1 mult=1 ad=0.7279 as=0.7279 pd=5.6 ps=5.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 0 {name=lt25 lab=s2}
 C {devices/lab_pin.sym} 80 300 0 0 {name=lt26 lab=inn}
 C {devices/lab_pin.sym} 120 330 0 0 {name=lt27 lab=s1}
 C {devices/lab_pin.sym} 120 300 0 0 {name=lt28 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M4B L=4 W=2.46 nf=1 mult=1 ad=0.7134 as=0.7134 pd=5.5 ps=5.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M4B L=4 W=2.51 nf=1 mult=1 ad=0.7279 as=0.7279 pd=5.6 ps=5.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=lt29 lab=s2}
 C {devices/lab_pin.sym} 180 300 0 0 {name=lt30 lab=inn}
 C {devices/lab_pin.sym} 220 330 0 0 {name=lt31 lab=s1}

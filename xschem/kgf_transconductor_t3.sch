@@ -11,10 +11,10 @@ at the signal core's current density, overdrive and G-I law on the signal tail l
 Widths are 0.415 of the core's, set from its own extracted G against the ladder fit} -420 -520 0 0 0.2 0.2 {}
 T {input pair: 0.415 of two fingers a side is under one finger, so two units a side
 stay, in ABBA, at 1.45/1} -60 -120 0 0 0.2 0.2 {}
-T {triode devices: one 1.42/4 finger per input. Two 0.77 um fingers a side let Gt3/G
+T {triode devices: one 1.45/4 finger per input. Two 0.77 um fingers a side let Gt3/G
 spread 5.3% over the five corners (narrow-width bins), one finger 1.5%. At 0.415 of the
-core's width (1.57) t3's static HD3 at 200 mV peak ran 4 dB over the core's at the
-cold corners, so the finger is 9.5% narrower, which puts it within 1 dB} -60 200 0 0 0.2 0.2 {}
+core's width (1.60) t3's static HD3 at 200 mV peak ran 4 dB over the core's at the
+cold corners, so the finger is 9.4% narrower, which puts it within 1 dB} -60 200 0 0 0.2 0.2 {}
 T {tails: 4 fingers of 14.94/4, the nearest finger count to 9 x 0.415 of the 16/4
 unit, the finger width trimmed to the ratio} 380 200 0 0 0.2 0.2 {}
 T {loads: 11 fingers of 1.52/1.5 lvt. W = 16.72 nf = 11 checked alone against nf = 1
@@ -47,12 +47,12 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=s2}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 300 0 0 {name=M3A L=4 W=1.42 nf=1 mult=1 ad=0.4118 as=0.4118 pd=3.42 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 300 0 0 {name=M3A L=4 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 270 0 0 {name=lt17 lab=s1}
 C {devices/lab_pin.sym} -120 300 0 0 {name=lt18 lab=inp}
 C {devices/lab_pin.sym} -80 330 0 0 {name=lt19 lab=s2}
 C {devices/lab_pin.sym} -80 300 0 0 {name=lt20 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=M4A L=4 W=1.42 nf=1 mult=1 ad=0.4118 as=0.4118 pd=3.42 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=M4A L=4 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 0 {name=lt25 lab=s2}
 C {devices/lab_pin.sym} 80 300 0 0 {name=lt26 lab=inn}
 C {devices/lab_pin.sym} 120 330 0 0 {name=lt27 lab=s1}
