@@ -392,9 +392,9 @@ length, in um. It equals the schematics.
      - 2 x 4.57/1
      - 2 x 1.45/1
    * - Triode devices (nfet_01v8_lvt), fingers per input
-     - 2 x 1.96/4
-     - 2 x 2.56/4
-     - 1 x 1.48/4
+     - 2 x 1.93/4
+     - 2 x 2.51/4
+     - 1 x 1.45/4
    * - Tails MT1, MT2 (nfet_01v8)
      - 9 x 16/4
      - 12 x 15.68/4
@@ -2074,7 +2074,7 @@ ss_cold_rclow alone among the five corners.
 2.22 The filter at the five corners, ratio 0.135 and the four-unit tail diode
 -----------------------------------------------------------------------------
 
-The rows of ``signoff run signoff/filter.toml`` on the final design (ratio
+The rows of ``signoff run signoff/filter.toml`` on this design (ratio
 0.135, the four-unit tail diode, the three cores extracted, bias and DAC
 as schematics, 56 min with ``make crossings`` beside it) read as follows at
 tt, ss_cold, ff_hot, ss_cold_rclow and ff_hot_rchigh.
@@ -2116,7 +2116,7 @@ depth. At ss_cold_rclow the miss is at 100 mVpp (-66.0 against -71.1 dBc),
 where the tail line carries under 8 uV (section 2.21). The row stays in
 signoff/pending with these figures.
 
-``python3 benches/filter_checks.py tail --corner tt`` on the final design
+``python3 benches/filter_checks.py tail --corner tt`` at the ratio 0.135
 reads 78.9 uV of 2f ripple on vtail at 400 mVpp and HD3 of -71.83 dBc with
 the DAC against -71.38 dBc with the lines held, so the line no longer sets
 tt's figure.
@@ -2160,12 +2160,12 @@ point at code 6 (-62.82 dBc at 200 mVpp) lies 0.18 dB short of the 1 dB
 margin inside the hd3_sweep row that the choice asks for, and 0.1375 is the
 ratio that the rule now picks (-50.0 dBc at ss_cold_rclow). Redrawing the
 cells at 0.1375 (1.925 um, off the 0.01 um drawing grid, so 1.92 or 1.93 um
-with t1 and t3 trimmed to the fit again) and signing the filter again was
-not done in this change, and the case stands in signoff/pending as the ratio
-margin. The 0.14 row agrees with the tail-line check of section 2.21 within
-0.25 dB, which checks the rescaled cells against the drawn ones.
+with t1 and t3 trimmed to the fit again) and signing the filter again
+followed as a change of its own (section 2.23). The 0.14 row agrees with the
+tail-line check of section 2.21 within 0.25 dB, which checks the rescaled
+cells against the drawn ones.
 
-``make records`` on the final design (3304 s, three runs at a time) gives
+``make records`` at the ratio 0.135 (3304 s, three runs at a time) gives
 the transistor filter's HD3 and THD in dBc at 100 kHz against amplitude,
 from the hd3 bench's deck with only the source amplitude changed, at each
 corner's trimmed code.
@@ -2192,6 +2192,139 @@ ratio and the tail diode moved that point. The plan's 62 dB at tt stands in
 signoff/pending beside the ratio margin. The model ladder follows the
 transistors' THD within 1.7 dB up to 500 mVpp at every corner except
 ss_cold_rclow at 50 to 200 mVpp (3.0 to 5.0 dB low), the model_track miss.
+The redraw at 0.1375 closed the ratio margin and the dynamic range at tt
+(section 2.23), and hd3_amplitude.png now shows the redrawn cells.
+
+2.23 Redraw at the ratio 0.1375
+-------------------------------
+
+The sweep on the four-unit diode picks 0.1375 (section 2.22). Its core
+width of 1.925 um lies off the 0.01 um drawing grid, so kgf_core is drawn
+with 1.93 um fingers, a ratio of 0.1379 as drawn. The higher of the two
+grid widths was taken because tt's 200 mVpp point, where the margin is
+thinnest, gains as the ratio rises, while the worst corner loses about
+0.4 dB per 0.001 and keeps 4 dB inside hd3_corners. t1 and t3 were scaled
+by 1.93/1.89 to 2.51 and 1.45 um, and ``make fit`` on the extracted cells
+puts them 0.06% and 0.02% under the fitted Gt1/G and Gt3/G, so no further
+trim was needed. t3's finger stays 9.4% under a pure scale of the core's
+(1.60 um), as chosen in section 2.19. The fit's table on the extracted
+cells reads as follows (spice/kgf_ladder_params.spice).
+
+.. code-block:: text
+
+   corner          code  G uS   Gt1/G   Gt3/G   go/G %  HD3 sig  HD3 t3  gain dB
+   tt                 6  51.18  1.3036  0.3931    3.68    -59.9   -60.4    0.088
+   ss_cold           14  61.62  1.3112  0.3946    3.66    -47.9   -47.4    0.052
+   ff_hot             1  44.29  1.2967  0.3923    3.66    -64.1   -61.1    0.126
+   ss_cold_rclow      1  47.14  1.3090  0.3973    3.54    -44.7   -44.1    0.089
+   ff_hot_rchigh     15  55.55  1.2972  0.3922    4.45    -70.0   -63.5   -0.129
+   ss_cold_hv        13  62.69  1.3113  0.3945    3.50    -48.0   -47.6    0.106
+   ff_hot_lv          2  45.85  1.2968  0.3922    4.13    -65.4   -62.1   -0.025
+   sf_lv              7  51.73  1.3030  0.3912    4.08    -67.3   -70.5   -0.029
+   fs_lv              7  52.98  1.3041  0.3950    3.75    -56.2   -56.6    0.053
+   ff_cold_rclow      1  47.47  1.2984  0.3963    3.28    -46.8   -48.0    0.222
+
+G at tt is 51.18 uS against 50.45 uS at 0.135. Gt1/G spreads 1.13% and
+Gt3/G 1.55% over the ten corners, and the ladder's MIM is 57,275 um2.
+``signoff run signoff/core.toml`` passes on the redrawn cells. The
+series-wiring patch was applied to a detached copy and checked with
+``signoff run signoff/core.toml --only lvs,drc``. DRC passed on all three
+cells, and LVS matched each with 26 devices and 16 nets a side.
+
+The rows of ``signoff run signoff/filter.toml -j 5`` on the redrawn cells
+(cores extracted, bias and DAC as schematics, 1937 s for the rows and
+1062 s for the faults, with ``make crossings`` and ``make records``
+beside it) read as follows. The run signs SIGNOFF OPEN on model_track
+alone, and the three planted faults are caught.
+
+.. code-block:: text
+
+   row                        tt       ss_cold  ff_hot   ss_cold_rclow  ff_hot_rchigh
+   trim code                  6        14       1        1              15
+   cutoff error %             1.60     1.06     0.08     2.49           0.92
+   cutoff at -40/85 C %       7.18     6.30     4.90     6.82           8.61
+   ripple dB                  1.09     1.00     1.15     1.00           1.09
+   HD3 400 mVpp dBc           -67.8    -53.6    -64.7    -49.9          -64.2
+   psrr, worst of 20, dB      67.5     65.0     70.0     63.4           59.0
+   CMFB margin deg            65.1     71.4     59.2     67.8           64.4
+   start-up gain dB           0.09     0.03     0.15     0.07           -0.13
+   100 kHz gain dB            0.08     -0.03    0.17     0.00           -0.12
+   4 MHz attenuation dB       42.5     40.5     43.1     41.6           43.0
+   output CM, worst of 20 mV  16.8     26.4     25.5     30.3           22.1
+   offset, worst of 20 mV     19.8     19.5     19.9     19.6           19.7
+   model cutoff %             1.11     1.18     1.25     1.36           2.29
+   model HD3 dBc              -63.9    -53.0    -63.7    -49.3          -66.9
+   model_track dB             3.86     0.62     0.97     5.41           2.70
+
+At tt the filter reads 101.1 uVrms of input noise (104.1 uVrms at 0.135,
+from the higher G), 0.861 mW and a worst HD3 of -63.38 dBc from 50 to
+400 mVpp at 200 mVpp. ``python3 design/ratio_sweep.py --ratios 0.13786``
+scales the drawn cells by one and reproduces the sign-off's -67.80 dBc at
+tt. With the code held it reads the figures below (HD3 dBc), so tt stays
+1 dB inside the hd3_sweep row at codes 6 and 7 both, as the choice asks.
+
+.. code-block:: text
+
+   tt, code   50      100     200     400     worst
+   6          -68.7   -64.5   -63.4   -67.8   -63.4
+   7          -69.6   -65.4   -64.4   -67.9   -64.4
+
+At ss_cold_rclow, the corner of lowest overdrive, the same run reads
+-69.1, -66.5, -84.7 and -49.9 dBc at 50, 100, 200 and 400 mVpp.
+hd3_corners is met with -49.9 dBc there. The worst offset of 20 samples
+rose from 11.9 to 19.9 mV, and sample 14 sets it at every corner. The
+redrawn layout changes the extracted netlists that the samples draw from,
+and the figure moved by the same amount when the DAC gained instances
+(section 2.22). The offset row is a stretch row, met by 0.1 mV.
+
+``python3 benches/filter_checks.py tail --corner tt`` reads 76.6 uV of 2f
+ripple on vtail at 400 mVpp (5.0 uV at 100 mVpp) and HD3 of -67.80 dBc with
+the DAC against -67.68 dBc with the lines held.
+
+``make crossings`` on the redrawn cells read the figures below (trim codes
+13, 2, 7, 7 and 1, bracketing steps 2.7, 6.8, 3.6, 3.9 and 6.5%). Every
+locked row is met. The offset at sf_lv (21.5 mV, sample 14) is over the
+stretch row's 20 mV, and the noise and power rows apply at tt only.
+
+.. code-block:: text
+
+   figure                     ss_cold_hv  ff_hot_lv  sf_lv   fs_lv   ff_cold_rclow
+   cutoff error %             0.18        3.11       0.96    0.93    1.51
+   HD3 400 mVpp dBc           -53.7       -63.2      -73.3   -63.2   -52.6
+   worst HD3 50-400 mVpp dBc  -53.7       -59.4      -62.1   -63.2   -52.6
+   psrr, worst of 20, dB      69.8        55.2       60.3    61.4    70.5
+   100 kHz gain dB            0.06        0.01       -0.05   0.04    0.18
+   noise uVrms                74.5        119.7      103.0   95.7    78.2
+   power mW                   0.932       0.822      0.802   0.807   0.520
+   offset, worst of 20 mV     19.6        19.6       21.5    18.1    18.2
+   model_track dB             0.48        1.00       7.01    2.26    5.45
+
+The trim bench reads fc(14)/fc(1) of 1.68, 1.69, 1.67, 1.78 and 1.71 at
+the five corners and bracketing steps of 3.9, 2.3, 6.6, 6.5 and 2.2%.
+ff_hot_rchigh still trims at code 15 (fc(14) is 987 kHz).
+
+``make records`` on the redrawn cells (2811 s, three runs at a time) gives
+the transistor filter's HD3 and THD in dBc at 100 kHz against amplitude.
+
+.. code-block:: text
+
+   mVpp   tt (HD3 / THD)    ss_cold           ff_hot            ss_cold_rclow     ff_hot_rchigh
+     50      -68.7 /  -68.4    -72.4 /  -72.0    -66.3 /  -66.0    -69.1 /  -68.6    -70.2 /  -69.8
+    100      -64.5 /  -64.0    -70.0 /  -69.1    -61.5 /  -61.1    -66.5 /  -65.6    -65.4 /  -65.0
+    200      -63.4 /  -62.0    -88.4 /  -70.2    -58.7 /  -57.9    -84.7 /  -66.7    -62.4 /  -61.7
+    300      -70.4 /  -63.6    -61.0 /  -60.1    -59.6 /  -57.8    -57.6 /  -56.7    -62.7 /  -61.2
+    400      -67.8 /  -61.8    -53.6 /  -53.4    -64.7 /  -59.1    -49.9 /  -49.7    -64.2 /  -61.3
+    500      -58.5 /  -57.2    -49.5 /  -49.4    -71.1 /  -59.4    -43.9 /  -43.7    -62.4 /  -59.8
+    600      -54.7 /  -54.3    -45.6 /  -45.5    -61.5 /  -57.8    -37.4 /  -36.9    -57.9 /  -56.7
+    800      -47.1 /  -46.7    -34.2 /  -33.4    -53.8 /  -53.2    -24.6 /  -23.5    -51.7 /  -51.5
+
+The dynamic range against the 10-bit ADC reads 62.7, 62.3, 48.1, 60.6 and
+55.1 dB on the transistors at tt, ss_cold, ff_hot, ss_cold_rclow and
+ff_hot_rchigh, with largest inputs of 389, 278, 89, 242 and 188 mVpp. At
+tt THD meets -61.96 dBc up to 300 mVpp and crosses it between 300 and
+400 mVpp, so the plan's 62 dB at tt is met again (55.5 dB at 0.135). Note
+that THD at 200 mVpp (-62.02 dBc) clears the limit by only 0.06 dB, so a
+small shift of that point would bring the range back to about 55 dB.
 
 .. image:: figures/hd3_amplitude.png
 
@@ -2570,6 +2703,7 @@ diode (section 2.19), while the tail line was being decoupled in parallel
 to -62.8 dBc, so the chosen ratio misses the 1 dB margin inside hd3_sweep
 that the rule asks for, and THD there crossed the 10-bit ADC's -61.96 dBc,
 which cut the dynamic range at tt from 62.8 to 55.5 dB. The sweep rerun on
-the four-unit diode picks 0.1375 (section 2.22). The redraw at that ratio
-is left open in signoff/pending, and a sweep that picks a device size must
-be run again after any change of the circuit around it.
+the four-unit diode picks 0.1375 (section 2.22), and the cells were redrawn
+at it (1.93, 2.51 and 1.45 um), which brings tt back to -63.38 dBc at code
+6 and the dynamic range at tt to 62.7 dB (section 2.23). A sweep that picks
+a device size must be run again after any change of the circuit around it.

@@ -385,13 +385,13 @@ corners, the supply path and the tail line).
      - major
      - The triode ratio was chosen at tt, and the cold corners want a lower
        one.
-     - The ratio is 0.135, chosen from a sweep of 0.13 to 0.145 on the
-       filter at the five corners for the lowest worst HD3 at 400 mVpp
-       (-50.7 against -48.7 dBc at 0.14) that keeps tt at -63 dBc or below
-       from 50 to 400 mVpp at codes 6 and 7. The three cells are redrawn
-       at that ratio (design notes, section 2.19). With the four-unit tail
-       diode that came after it the rule picks 0.1375, which is listed in
-       signoff/pending with the dynamic range at tt (section 2.22).
+     - The ratio is 0.1375, chosen from a sweep on the filter at the five
+       corners for the lowest worst HD3 at 400 mVpp that keeps tt at
+       -63 dBc or below from 50 to 400 mVpp at codes 6 and 7. The first
+       sweep (0.13 to 0.145, section 2.19) picked 0.135, and its rerun on
+       the four-unit tail diode picked 0.1375 (section 2.22). The three
+       cells are redrawn at 1.93, 2.51 and 1.45 um (-49.9 dBc worst,
+       -63.4 and -64.4 dBc at tt at codes 6 and 7, section 2.23).
      - ``python3 design/ratio_sweep.py`` (build/ratio/sweep.txt); hd3,
        hd3_corners and hd3_sweep in ``signoff run signoff/filter.toml``;
        ``make crossings``.
@@ -447,8 +447,8 @@ corners, the supply path and the tail line).
      - major
      - hd3_corners at -50 dBc is out of reach of the plan's levers.
      - Own row hd3_corners at most -46 dBc at every corner. The ratio was
-       judged at codes 6 and 7 with 1 dB of margin on hd3_sweep (section
-       2.19).
+       judged at codes 6 and 7 with 1 dB of margin on hd3_sweep (sections
+       2.19, 2.22 and 2.23).
      - hd3_corners in ``signoff run signoff/filter.toml``; the ratio sweep
        at the five corners and codes 6 and 7 (design notes, section
        2.19).

@@ -10,7 +10,7 @@ gain.
 
 Each core is a Krummenacher-Joehl transconductor. Its nfet_01v8_lvt input
 pair (2 x 3.5/1 a side) has a tail under each source, and two nfet_01v8_lvt
-triode devices (1.89/4 fingers, a triode-to-input ratio of 0.135 chosen at
+triode devices (1.93/4 fingers, a triode-to-input ratio of 0.1375 chosen at
 the five corners) in parallel between the sources, one gated by each input,
 flatten Gm over the input range. The kit's model gives these
 triode devices a conductance corner at Vds = 0, which sets the filter's
@@ -62,30 +62,31 @@ both high).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
-| Cutoff error at 27 C, best code | at most 4 % | 1.61 % | 1.09 % | 0.06 % | 2.56 % | 0.97 % |
-| Cutoff error at -40 and 85 C, code held | at most 10 % | 7.20 % | 6.30 % | 4.96 % | 6.89 % | 8.65 % |
+| Cutoff error at 27 C, best code | at most 4 % | 1.60 % | 1.06 % | 0.08 % | 2.49 % | 0.92 % |
+| Cutoff error at -40 and 85 C, code held | at most 10 % | 7.18 % | 6.30 % | 4.90 % | 6.82 % | 8.61 % |
 | Passband ripple | at most 1.5 dB | 1.09 dB | 1.00 dB | 1.15 dB | 1.00 dB | 1.09 dB |
-| HD3, 400 mVpp at 100 kHz | at most -45 dBc (tt), -40 dBc | -71.8 dBc | -54.6 dBc | -63.1 dBc | -51.1 dBc | -63.5 dBc |
-| HD3, 400 mVpp (own row hd3_corners) | at most -46 dBc | -71.8 dBc | -54.6 dBc | -63.1 dBc | -51.1 dBc | -63.5 dBc |
-| Worst HD3 of 50 to 400 mVpp (own row) | at most -62 dBc (tt) | -62.8 dBc | | | | |
-| Input noise, 10 kHz to 1 MHz | at most 120 uVrms (tt) | 104.1 uVrms | | | | |
-| Supply rejection, 100 kHz, worst of 20 samples | at least 45 dB | 67.8 dB | 65.7 dB | 69.5 dB | 63.8 dB | 58.5 dB |
+| HD3, 400 mVpp at 100 kHz | at most -45 dBc (tt), -40 dBc | -67.8 dBc | -53.6 dBc | -64.7 dBc | -49.9 dBc | -64.2 dBc |
+| HD3, 400 mVpp (own row hd3_corners) | at most -46 dBc | -67.8 dBc | -53.6 dBc | -64.7 dBc | -49.9 dBc | -64.2 dBc |
+| Worst HD3 of 50 to 400 mVpp (own row) | at most -62 dBc (tt) | -63.4 dBc | | | | |
+| Input noise, 10 kHz to 1 MHz | at most 120 uVrms (tt) | 101.1 uVrms | | | | |
+| Supply rejection, 100 kHz, worst of 20 samples | at least 45 dB | 67.5 dB | 65.0 dB | 70.0 dB | 63.4 dB | 59.0 dB |
 | CMFB phase margin, worst node and code | at least 50 deg | 65.1 deg | 71.4 deg | 59.2 deg | 67.8 deg | 64.4 deg |
-| Start-up, 100 kHz gain after a slow ramp | within 0.5 dB | 0.07 dB | 0.01 dB | 0.14 dB | 0.05 dB | -0.14 dB |
-| 100 kHz gain (own row gain_corners) | within 0.3 dB | 0.07 dB | -0.04 dB | 0.16 dB | -0.01 dB | -0.13 dB |
+| Start-up, 100 kHz gain after a slow ramp | within 0.5 dB | 0.09 dB | 0.03 dB | 0.15 dB | 0.07 dB | -0.13 dB |
+| 100 kHz gain (own row gain_corners) | within 0.3 dB | 0.08 dB | -0.03 dB | 0.17 dB | 0.00 dB | -0.12 dB |
 | Power, idle | at most 1.0 mW (tt) | 0.861 mW | | | | |
-| 4 MHz attenuation against 100 kHz | at least 30 dB | 42.4 dB | 40.5 dB | 43.1 dB | 41.6 dB | 43.0 dB |
-| Output common mode, worst of 20 samples | at most 50 mV | 22.3 mV | 33.7 mV | 17.0 mV | 36.5 mV | 14.0 mV |
-| Differential offset, worst of 20 samples (stretch) | at most 20 mV | 11.8 mV | 11.6 mV | 11.9 mV | 11.7 mV | 11.7 mV |
-| Model cutoff against transistors | at most 3 % | 1.12 % | 1.20 % | 1.27 % | 1.37 % | 2.31 % |
-| Model ladder HD3 (own row) | at most -45 dBc | -65.7 dBc | -53.9 dBc | -62.5 dBc | -50.5 dBc | -66.0 dBc |
-| Model HD3 against transistors (own row) | at most 3 dB | 6.15 dB, missed | 0.68 dB | 0.60 dB | 5.13 dB, missed | 2.44 dB |
+| 4 MHz attenuation against 100 kHz | at least 30 dB | 42.5 dB | 40.5 dB | 43.1 dB | 41.6 dB | 43.0 dB |
+| Output common mode, worst of 20 samples | at most 50 mV | 16.8 mV | 26.4 mV | 25.5 mV | 30.3 mV | 22.1 mV |
+| Differential offset, worst of 20 samples (stretch) | at most 20 mV | 19.8 mV | 19.5 mV | 19.9 mV | 19.6 mV | 19.7 mV |
+| Model cutoff against transistors | at most 3 % | 1.11 % | 1.18 % | 1.25 % | 1.36 % | 2.29 % |
+| Model ladder HD3 (own row) | at most -45 dBc | -63.9 dBc | -53.0 dBc | -63.7 dBc | -49.3 dBc | -66.9 dBc |
+| Model HD3 against transistors (own row) | at most 3 dB | 3.86 dB, missed | 0.62 dB | 0.97 dB | 5.41 dB, missed | 2.70 dB |
 
 The terminations t1 and t3 are the core scaled by geometry (kgf_core_t1,
 kgf_core_t3) on the signal tail line, and the loads hold go/G flat over the
 five corners, so the passband gain stays within 0.19 dB at every corner and
-crossing (design notes, sections 2.18 and 2.22). The triode ratio of 0.135
-was chosen from a sweep at the five corners (section 2.19), and the DAC's
+crossing (design notes, sections 2.18 and 2.23). The triode ratio of 0.1375
+was chosen from a sweep at the five corners (sections 2.19 and 2.22) and
+drawn at 1.93 um (section 2.23), and the DAC's
 tail-line diode is four units, which cuts the 2f ripple that every core
 puts on vtail (section 2.21). The supply path under mismatch runs through
 the loads' output conductance (section 2.20). signoff/core.toml signs the
@@ -93,11 +94,11 @@ three drawn cells (DRC, LVS, core_hd3, the layout fault).
 signoff/filter.toml signs SIGNOFF OPEN on the own row model_track alone,
 which stands in signoff/pending; every locked row is met at the five
 corners, hd3_corners is met, and the three planted faults fail by value.
-signoff/pending also lists the ratio margin on the four-unit diode, the
-dynamic range against the 10-bit ADC at tt (55.5 dB against 62 dB), the
-missed stretch noise target, the ladder's MIM area (57,038 um2 against
-30,000), the CMFB target of 60 deg (59.2 deg at ff_hot), the trim window at
-ff_hot_rchigh and the drawn blocks not built yet.
+The dynamic range against the 10-bit ADC reads 62.7 dB at tt on the
+transistors (`make records`). signoff/pending also lists the missed stretch
+noise target, the ladder's MIM area (57,275 um2 against 30,000), the CMFB
+target of 60 deg (59.2 deg at ff_hot), the trim window at ff_hot_rchigh and
+the drawn blocks not built yet.
 
 ## 4. Build and test
 
