@@ -2206,8 +2206,8 @@ thinnest, gains as the ratio rises, while the worst corner loses about
 0.4 dB per 0.001 and keeps 4 dB inside hd3_corners. t1 and t3 were scaled
 by 1.93/1.89 to 2.51 and 1.45 um, and ``make fit`` on the extracted cells
 puts them 0.06% and 0.02% under the fitted Gt1/G and Gt3/G, so no further
-trim was needed. t3's finger stays 9.4% under a pure scale of the core's
-(1.60 um), as chosen in section 2.19. The fit's table on the extracted
+trim was needed. t3's finger stays 9.5% under a pure scale of the core's
+(1.602 um), as chosen in section 2.19. The fit's table on the extracted
 cells reads as follows (spice/kgf_ladder_params.spice).
 
 .. code-block:: text

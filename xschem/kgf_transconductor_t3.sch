@@ -13,8 +13,8 @@ T {input pair: 0.415 of two fingers a side is under one finger, so two units a s
 stay, in ABBA, at 1.45/1} -60 -120 0 0 0.2 0.2 {}
 T {triode devices: one 1.45/4 finger per input. Two 0.77 um fingers a side let Gt3/G
 spread 5.3% over the five corners (narrow-width bins), one finger 1.5%. At 0.415 of the
-core's width (1.60) t3's static HD3 at 200 mV peak ran 4 dB over the core's at the
-cold corners, so the finger is 9.4% narrower, which puts it within 1 dB} -60 200 0 0 0.2 0.2 {}
+core's width (1.602) t3's static HD3 at 200 mV peak ran 4 dB over the core's at the
+cold corners, so the finger is 9.5% narrower, which puts it within 1 dB} -60 200 0 0 0.2 0.2 {}
 T {tails: 4 fingers of 14.94/4, the nearest finger count to 9 x 0.415 of the 16/4
 unit, the finger width trimmed to the ratio} 380 200 0 0 0.2 0.2 {}
 T {loads: 11 fingers of 1.52/1.5 lvt. W = 16.72 nf = 11 checked alone against nf = 1
