@@ -1449,10 +1449,7 @@ CI runs ``bash .ci/run``, which installs the Python packages and runs
 signoff/filter.toml. The status below comes from the runs of the two
 sign-offs on the redrawn cells, not from one run of ``bash .ci/run``.
 signoff/filter.toml ran with five jobs, with ``make crossings`` and ``make
-records`` running beside it. On the 0.135 cells ``bash .ci/run`` in a
-fresh clone (empty HOME) passed in 2551 s: 190 pytest cases passed,
-signoff/core.toml signed SIGNOFF PASS and signoff/filter.toml SIGNOFF OPEN
-with 18 of 19 spec items and 3 of 3 faults.
+records`` running beside it.
 
 .. list-table::
    :header-rows: 1
@@ -1544,6 +1541,11 @@ signoff/pending, which CI prints, holds the items below.
      - the spread of the cutoff at one code between ss_cold_rclow and
        ff_hot_rchigh uses up fc(14)/fc(1) of 1.65 to 1.78 at the corners
        and crossings (sections 7 and 8)
+   * - offset_crossings
+     - stretch row output_offset missed at the crossing sf_lv (21.5 mV
+       against 20 mV)
+     - sample 14 sets the worst offset everywhere, 19.5 to 19.9 mV at the
+       five corners (sections 8 and 9)
    * - bias_startup, dac_monotonic
      - not built
      - locked rows of the drawn bias and DAC, which are not drawn yet

@@ -2284,7 +2284,8 @@ the DAC against -67.68 dBc with the lines held.
 ``make crossings`` on the redrawn cells read the figures below (trim codes
 13, 2, 7, 7 and 1, bracketing steps 2.7, 6.8, 3.6, 3.9 and 6.5%). Every
 locked row is met. The offset at sf_lv (21.5 mV, sample 14) is over the
-stretch row's 20 mV, and the noise and power rows apply at tt only.
+stretch row's 20 mV and stands in signoff/pending, and the noise and power
+rows apply at tt only.
 
 .. code-block:: text
 

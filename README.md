@@ -97,7 +97,8 @@ corners, hd3_corners is met, and the three planted faults fail by value.
 The dynamic range against the 10-bit ADC reads 62.7 dB at tt on the
 transistors (`make records`). signoff/pending also lists the missed stretch
 noise target, the ladder's MIM area (57,275 um2 against 30,000), the CMFB
-target of 60 deg (59.2 deg at ff_hot), the trim window at ff_hot_rchigh and
+target of 60 deg (59.2 deg at ff_hot), the trim window at ff_hot_rchigh,
+the stretch offset row at the crossing sf_lv (21.5 mV against 20 mV) and
 the drawn blocks not built yet.
 
 ## 4. Build and test
