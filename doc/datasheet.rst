@@ -952,9 +952,9 @@ ss_cold and ss_cold_rclow. The offset of sample 14 hardly moves with the
 corner (19.5 to 19.9 mV), while the rejection of that same offset falls
 from 70.0 dB at ff_hot to 60.0 dB at ff_hot_rchigh. Every figure meets its
 limit, the stretch rows included, the offset by 0.1 mV. The worst offset
-was 11.9 mV on the 0.135 cells. The redrawn layout changes the extracted
-netlists from which the samples draw their mismatch (design notes, section
-2.23).
+was 11.9 mV on the 0.135 cells. The offsets of the 20 samples at tt on the
+two designs do not follow each other, so the samples draw their mismatch
+anew on the redrawn cells (design notes, section 2.23).
 
 A supply tone reaches the differential output only through the DC
 differential level that mismatch leaves on the ladder's nodes. The loads of

@@ -2271,11 +2271,14 @@ tt. With the code held it reads the figures below (HD3 dBc), so tt stays
 
 At ss_cold_rclow, the corner of lowest overdrive, the same run reads
 -69.1, -66.5, -84.7 and -49.9 dBc at 50, 100, 200 and 400 mVpp.
-hd3_corners is met with -49.9 dBc there. The worst offset of 20 samples
-rose from 11.9 to 19.9 mV, and sample 14 sets it at every corner. The
-redrawn layout changes the extracted netlists that the samples draw from,
-and the figure moved by the same amount when the DAC gained instances
-(section 2.22). The offset row is a stretch row, met by 0.1 mV.
+hd3_corners is met with -49.9 dBc there. The worst offset of 20 samples rose
+from 11.9 to 19.9 mV, and sample 14 sets it at every corner. ``signoff sim
+signoff/filter.toml outcm --corner tt`` on a copy of the 0.135 cells reads
+offsets that do not follow the redrawn cells' sample by sample (correlation
+-0.33 over the 20 samples, sample 14 at 3.1 mV there), so the samples draw
+their mismatch anew on the redrawn cells, as they did when the DAC gained
+instances (section 2.22). The offset row is a stretch row, met by 0.1 mV at
+the five corners and missed at the crossing sf_lv.
 
 ``python3 benches/filter_checks.py tail --corner tt`` reads 76.6 uV of 2f
 ripple on vtail at 400 mVpp (5.0 uV at 100 mVpp) and HD3 of -67.80 dBc with
