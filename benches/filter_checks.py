@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import corner as corners_of  # noqa: E402
 from config import corner_names  # noqa: E402
 from measure import rawfile, tones  # noqa: E402
 from trim import tone_steps  # noqa: E402
@@ -31,8 +32,7 @@ CELLS = ("build/extracted/kgf_core.spice", "build/extracted/kgf_core_t1.spice",
 
 
 def corner_header(corner):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner],
-                          check=True, capture_output=True, text=True).stdout
+    return corners_of.header(corners_of.corners()[corner])
 
 
 def need_cells():

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import corner as corners_of  # noqa: E402
 from config import corner_names  # noqa: E402
 from measure import rawfile, tones  # noqa: E402
 
@@ -47,10 +48,8 @@ SPICE_ENV = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceini
 # Written once, because two benches run at a time and share the file.
 @functools.lru_cache(maxsize=None)
 def corner_header(corner):
-    text = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner],
-                          check=True, capture_output=True, text=True).stdout
     path = OUT / f"corner_{corner}.spice"
-    path.write_text(text)
+    path.write_text(corners_of.header(corners_of.corners()[corner]))
     return path
 
 
