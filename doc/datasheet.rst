@@ -33,7 +33,7 @@ between 3.54 and 4.45% of G at the five corners. Each core has its own
 continuous-time common-mode feedback amplifier built from differential
 difference pairs. A beta multiplier on res_high_po makes Gm track 1/R, so
 the cutoff tracks 1/(R C), and a 4-bit current DAC trims the cutoff into a
-4% window.
+4% window at the corners on nominal devices.
 
 The terminations t1 and t3 are the cells kgf_core_t1 and kgf_core_t3. Every
 device of the core is scaled at its own length, t1 to 1.306 of the core's
@@ -172,7 +172,8 @@ Every figure in this datasheet was simulated under the conditions below.
    * - Load
      - 1 pF MIM capacitor on each output, 0.9 V common mode
    * - Trim code
-     - the code whose cutoff lies nearest 1 MHz at 27 C, held over temperature
+     - the code whose cutoff lies nearest 1 MHz at 27 C and at the supply the
+       filter runs from, held over temperature
    * - Test signal
      - 400 mVpp differential at 100 kHz for linearity
 
@@ -686,7 +687,10 @@ cores extracted).
 
 The ladder is fitted 1.2% under 1 MHz, so that ff_hot at code 1 and ss_cold
 at code 14 keep equal room. Every bracketing step is at most 6.6%, so the
-cutoff error at 27 C is at most half of it. ss_cold_rclow lands between
+cutoff error at 27 C is at most half of it. This holds on nominal devices.
+With mismatch, at the low supply with resistor and MIM high, some parts are
+still under 1 MHz at code 15 and miss the 4% window, and then the 10%
+across temperature as well. ss_cold_rclow lands between
 codes 1 and 2 with the largest error (2.49%). ff_hot_rchigh trims at code
 15, outside the planned window of codes 1 to 14 (fc(14) is 987 kHz there),
 because the spread of the cutoff at one code between ss_cold_rclow and
