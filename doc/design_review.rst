@@ -305,7 +305,9 @@ one.
      - major
      - The bias current moves about 4% over the supply, which a part
        trimmed once at 1.8 V sees as a cutoff shift.
-     - Left to the work on the bias (cascoded mirrors).
+     - Left to the work on the bias (cascoded mirrors). Until then the
+       trim code is chosen at the supply the filter runs from (datasheet,
+       section 4).
      - Not yet covered. The supply spread is recorded in the crossings
        (design notes, section 2.9).
    * - 3.5
